@@ -20,7 +20,7 @@ rvcm vref vcm 1k
 xbias vdd 0 ibias vb1 vb2 vb3 bias
 rin vcm in 10k
 xladder vdd 0 vcm in y1 y2 y3 n1 n2 n3 g1 g2 g3 vb1 vb2 vb3
-+ hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi
++ hi lo hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi
 + lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi spodix_ladder
 * DC path for the floating virtual grounds, far below the loop's crossover
 rdc1 g1 y1 1g
@@ -38,7 +38,7 @@ rvcm vref vcm 1k
 xbias vdd 0 ibias vb1 vb2 vb3 bias
 rin vcm in 10k
 xladder vdd 0 vcm in y1 y2 y3 n1 n2 n3 g1 g2 g3 vb1 vb2 vb3
-+ lo hi hi lo hi lo hi lo hi lo lo hi lo hi lo hi
++ lo hi lo hi hi lo hi lo hi lo hi lo lo hi lo hi lo hi
 + lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi spodix_ladder
 xadcs y3 adc lo hi vdd 0 tgate
 xadcd 0 adc hi lo vdd 0 tgate

@@ -7,81 +7,87 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -180 80 -180 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -180 -80 180 {}
-L 4 80 -180 80 180 {}
-B 5 -102.5 -162.5 -97.5 -157.5 {name=vdd dir=inout}
-B 5 -102.5 -142.5 -97.5 -137.5 {name=vss dir=inout}
-B 5 -102.5 -122.5 -97.5 -117.5 {name=clk dir=in}
-B 5 -102.5 -102.5 -97.5 -97.5 {name=run dir=in}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=ramp1 dir=in}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=ramp2 dir=in}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=ramp3 dir=in}
-B 5 97.5 -162.5 102.5 -157.5 {name=p1 dir=out}
-B 5 97.5 -142.5 102.5 -137.5 {name=p1b dir=out}
-B 5 97.5 -122.5 102.5 -117.5 {name=p2 dir=out}
-B 5 97.5 -102.5 102.5 -97.5 {name=p2b dir=out}
-B 5 97.5 -82.5 102.5 -77.5 {name=r1 dir=out}
-B 5 97.5 -62.5 102.5 -57.5 {name=r1b dir=out}
-B 5 97.5 -42.5 102.5 -37.5 {name=r2 dir=out}
-B 5 97.5 -22.5 102.5 -17.5 {name=r2b dir=out}
-B 5 97.5 -2.5 102.5 2.5 {name=r3 dir=out}
-B 5 97.5 17.5 102.5 22.5 {name=r3b dir=out}
-B 5 97.5 37.5 102.5 42.5 {name=s1 dir=out}
-B 5 97.5 57.5 102.5 62.5 {name=s1b dir=out}
-B 5 97.5 77.5 102.5 82.5 {name=s2 dir=out}
-B 5 97.5 97.5 102.5 102.5 {name=s2b dir=out}
-B 5 97.5 117.5 102.5 122.5 {name=s3 dir=out}
-B 5 97.5 137.5 102.5 142.5 {name=s3b dir=out}
-B 5 97.5 157.5 102.5 162.5 {name=strobe dir=out}
-L 7 -100 -160 -80 -160 {}
-T {vdd} -75 -166 0 0 0.2 0.2 {}
-L 7 -100 -140 -80 -140 {}
-T {vss} -75 -146 0 0 0.2 0.2 {}
-L 7 -100 -120 -80 -120 {}
-T {clk} -75 -126 0 0 0.2 0.2 {}
-L 7 -100 -100 -80 -100 {}
-T {run} -75 -106 0 0 0.2 0.2 {}
-L 7 -100 -80 -80 -80 {}
-T {ramp1} -75 -86 0 0 0.2 0.2 {}
-L 7 -100 -60 -80 -60 {}
-T {ramp2} -75 -66 0 0 0.2 0.2 {}
-L 7 -100 -40 -80 -40 {}
-T {ramp3} -75 -46 0 0 0.2 0.2 {}
-L 7 80 -160 100 -160 {}
-T {p1} 75 -166 0 1 0.2 0.2 {}
-L 7 80 -140 100 -140 {}
-T {p1b} 75 -146 0 1 0.2 0.2 {}
-L 7 80 -120 100 -120 {}
-T {p2} 75 -126 0 1 0.2 0.2 {}
-L 7 80 -100 100 -100 {}
-T {p2b} 75 -106 0 1 0.2 0.2 {}
-L 7 80 -80 100 -80 {}
-T {r1} 75 -86 0 1 0.2 0.2 {}
-L 7 80 -60 100 -60 {}
-T {r1b} 75 -66 0 1 0.2 0.2 {}
-L 7 80 -40 100 -40 {}
-T {r2} 75 -46 0 1 0.2 0.2 {}
-L 7 80 -20 100 -20 {}
-T {r2b} 75 -26 0 1 0.2 0.2 {}
-L 7 80 0 100 0 {}
-T {r3} 75 -6 0 1 0.2 0.2 {}
-L 7 80 20 100 20 {}
-T {r3b} 75 14 0 1 0.2 0.2 {}
-L 7 80 40 100 40 {}
-T {s1} 75 34 0 1 0.2 0.2 {}
-L 7 80 60 100 60 {}
-T {s1b} 75 54 0 1 0.2 0.2 {}
-L 7 80 80 100 80 {}
-T {s2} 75 74 0 1 0.2 0.2 {}
-L 7 80 100 100 100 {}
-T {s2b} 75 94 0 1 0.2 0.2 {}
-L 7 80 120 100 120 {}
-T {s3} 75 114 0 1 0.2 0.2 {}
-L 7 80 140 100 140 {}
-T {s3b} 75 134 0 1 0.2 0.2 {}
-L 7 80 160 100 160 {}
-T {strobe} 75 154 0 1 0.2 0.2 {}
-T {@symname} -75 185 0 0 0.25 0.25 {}
-T {@name} -75 -200 0 0 0.25 0.25 {}
+L 4 -80 -210 80 -210 {}
+L 4 -80 210 80 210 {}
+L 4 -80 -210 -80 210 {}
+L 4 80 -210 80 210 {}
+B 5 -102.5 -192.5 -97.5 -187.5 {name=vdd dir=inout}
+B 5 -102.5 -172.5 -97.5 -167.5 {name=vss dir=inout}
+B 5 -102.5 -152.5 -97.5 -147.5 {name=clk dir=in}
+B 5 -102.5 -132.5 -97.5 -127.5 {name=run dir=in}
+B 5 -102.5 -112.5 -97.5 -107.5 {name=ramp1 dir=in}
+B 5 -102.5 -92.5 -97.5 -87.5 {name=ramp2 dir=in}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=ramp3 dir=in}
+B 5 97.5 -192.5 102.5 -187.5 {name=pa dir=out}
+B 5 97.5 -172.5 102.5 -167.5 {name=pab dir=out}
+B 5 97.5 -152.5 102.5 -147.5 {name=p1 dir=out}
+B 5 97.5 -132.5 102.5 -127.5 {name=p1b dir=out}
+B 5 97.5 -112.5 102.5 -107.5 {name=p2 dir=out}
+B 5 97.5 -92.5 102.5 -87.5 {name=p2b dir=out}
+B 5 97.5 -72.5 102.5 -67.5 {name=r1 dir=out}
+B 5 97.5 -52.5 102.5 -47.5 {name=r1b dir=out}
+B 5 97.5 -32.5 102.5 -27.5 {name=r2 dir=out}
+B 5 97.5 -12.5 102.5 -7.5 {name=r2b dir=out}
+B 5 97.5 7.5 102.5 12.5 {name=r3 dir=out}
+B 5 97.5 27.5 102.5 32.5 {name=r3b dir=out}
+B 5 97.5 47.5 102.5 52.5 {name=s1 dir=out}
+B 5 97.5 67.5 102.5 72.5 {name=s1b dir=out}
+B 5 97.5 87.5 102.5 92.5 {name=s2 dir=out}
+B 5 97.5 107.5 102.5 112.5 {name=s2b dir=out}
+B 5 97.5 127.5 102.5 132.5 {name=s3 dir=out}
+B 5 97.5 147.5 102.5 152.5 {name=s3b dir=out}
+B 5 97.5 167.5 102.5 172.5 {name=strobe dir=out}
+L 7 -100 -190 -80 -190 {}
+T {vdd} -75 -196 0 0 0.2 0.2 {}
+L 7 -100 -170 -80 -170 {}
+T {vss} -75 -176 0 0 0.2 0.2 {}
+L 7 -100 -150 -80 -150 {}
+T {clk} -75 -156 0 0 0.2 0.2 {}
+L 7 -100 -130 -80 -130 {}
+T {run} -75 -136 0 0 0.2 0.2 {}
+L 7 -100 -110 -80 -110 {}
+T {ramp1} -75 -116 0 0 0.2 0.2 {}
+L 7 -100 -90 -80 -90 {}
+T {ramp2} -75 -96 0 0 0.2 0.2 {}
+L 7 -100 -70 -80 -70 {}
+T {ramp3} -75 -76 0 0 0.2 0.2 {}
+L 7 80 -190 100 -190 {}
+T {pa} 75 -196 0 1 0.2 0.2 {}
+L 7 80 -170 100 -170 {}
+T {pab} 75 -176 0 1 0.2 0.2 {}
+L 7 80 -150 100 -150 {}
+T {p1} 75 -156 0 1 0.2 0.2 {}
+L 7 80 -130 100 -130 {}
+T {p1b} 75 -136 0 1 0.2 0.2 {}
+L 7 80 -110 100 -110 {}
+T {p2} 75 -116 0 1 0.2 0.2 {}
+L 7 80 -90 100 -90 {}
+T {p2b} 75 -96 0 1 0.2 0.2 {}
+L 7 80 -70 100 -70 {}
+T {r1} 75 -76 0 1 0.2 0.2 {}
+L 7 80 -50 100 -50 {}
+T {r1b} 75 -56 0 1 0.2 0.2 {}
+L 7 80 -30 100 -30 {}
+T {r2} 75 -36 0 1 0.2 0.2 {}
+L 7 80 -10 100 -10 {}
+T {r2b} 75 -16 0 1 0.2 0.2 {}
+L 7 80 10 100 10 {}
+T {r3} 75 4 0 1 0.2 0.2 {}
+L 7 80 30 100 30 {}
+T {r3b} 75 24 0 1 0.2 0.2 {}
+L 7 80 50 100 50 {}
+T {s1} 75 44 0 1 0.2 0.2 {}
+L 7 80 70 100 70 {}
+T {s1b} 75 64 0 1 0.2 0.2 {}
+L 7 80 90 100 90 {}
+T {s2} 75 84 0 1 0.2 0.2 {}
+L 7 80 110 100 110 {}
+T {s2b} 75 104 0 1 0.2 0.2 {}
+L 7 80 130 100 130 {}
+T {s3} 75 124 0 1 0.2 0.2 {}
+L 7 80 150 100 150 {}
+T {s3b} 75 144 0 1 0.2 0.2 {}
+L 7 80 170 100 170 {}
+T {strobe} 75 164 0 1 0.2 0.2 {}
+T {@symname} -75 215 0 0 0.25 0.25 {}
+T {@name} -75 -230 0 0 0.25 0.25 {}

@@ -9,8 +9,13 @@
 * g1..g3, so that a loop-gain bench can open each loop at a gate. The filter
 * top ties n1..n3 to g1..g3.
 .subckt spodix_ladder vdd vss vcm in y1 y2 y3 n1 n2 n3 g1 g2 g3 vb1 vb2 vb3
-+ p1 p1b p2 p2b r1 r1b r2 r2b r3 r3b s1 s1b s2 s2b s3 s3b
++ pa pab p1 p1b p2 p2b r1 r1b r2 r2b r3 r3b s1 s1b s2 s2b s3 s3b
 + a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5
+
+* Switches that sample an OTA output onto a floating plate open first, on the
+* advanced phase pa. The input switches open about 4 ns later on p1, so that
+* their charge kick moves the OTA outputs only after every plate has let go,
+* and phase 2 starts one gap after that.
 
 * OTAs, non-inverting inputs on vcm
 xota1 vdd vss vb1 vcm n1 y1 a0 a1 a2 a3 a4 a5 ota
@@ -32,16 +37,16 @@ xsh3 vcm g3 s3 s3b vdd vss tgate
 
 * OTA1: self-loop, y2 direct, input differentiating
 xcs11 g1 f11 cap_cmim w={cs11_w} l={cs11_l} m=1
-xss11 y1 f11 p1 p1b vdd vss tgate
+xss11 y1 f11 pa pab vdd vss tgate
 xcd12 g1 y2 cap_cmim w={cd12_w} l={cd12_l} m=1
 xcs1in g1 f1in cap_cmim w={cs1in_w} l={cs1in_l} m=1
 xss1in in f1in p1 p1b vdd vss tgate
 
 * OTA2: y1 differentiating, self-loop, y3 direct, input direct and differentiating
 xcs21 g2 f21 cap_cmim w={cs21_w} l={cs21_l} m=1
-xss21 y1 f21 p1 p1b vdd vss tgate
+xss21 y1 f21 pa pab vdd vss tgate
 xcs22 g2 f22 cap_cmim w={cs22_w} l={cs22_l} m=1
-xss22 y2 f22 p1 p1b vdd vss tgate
+xss22 y2 f22 pa pab vdd vss tgate
 xcd23 g2 y3 cap_cmim w={cd23_w} l={cd23_l} m=1
 xcd2in g2 d2in cap_cmim w={cd2in_w} l={cd2in_l} m=1
 xsd2in in d2in p1 p1b vdd vss tgate
@@ -51,9 +56,9 @@ xss2in in f2in p1 p1b vdd vss tgate
 
 * OTA3: y2 differentiating, self-loop, input direct
 xcs32 g3 f32 cap_cmim w={cs32_w} l={cs32_l} m=1
-xss32 y2 f32 p1 p1b vdd vss tgate
+xss32 y2 f32 pa pab vdd vss tgate
 xcs33 g3 f33 cap_cmim w={cs33_w} l={cs33_l} m=1
-xss33 y3 f33 p1 p1b vdd vss tgate
+xss33 y3 f33 pa pab vdd vss tgate
 xcd3in g3 d3in cap_cmim w={cd3in_w} l={cd3in_l} m=1
 xsd3in in d3in p1 p1b vdd vss tgate
 xsz3in vcm d3in p2 p2b vdd vss tgate
