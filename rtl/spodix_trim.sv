@@ -23,8 +23,12 @@ module spodix_trim (
 
   localparam logic [5:0] MID_SCALE = 6'd32;
 
+  logic [1:0] reset_sync;
+  logic       search_rst_n;
   step_t      step;
+  step_t      step_next;
   logic [1:0] ota;
+  logic [1:0] ota_next;
   logic [2:0] bit_index;
 
   // Resolve the trial bit and set the next one
@@ -42,67 +46,94 @@ module spodix_trim (
     return 3'b001 << index;
   endfunction
 
-  // Register every output to keep decode glitches off the analog switches
+  // Synchronise the reset release
+  // Every search flop and the phase-2 register leave reset together on one
+  // rising edge, so a release close to that edge cannot start the search with
+  // run still high.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign search_rst_n = reset_sync[1];
+
+  // Find the next step, which does not depend on cmp
+  always_comb begin
+    step_next = step;
+    ota_next  = ota;
+    case (step)
+      IDLE: begin
+        step_next = SETTLE;
+        ota_next  = 2'd0;
+      end
+
+      SETTLE:
+        step_next = DECIDE;
+
+      DECIDE:
+        if (bit_index == 3'd0) begin
+          if (ota != 2'd2) begin
+            step_next = SETTLE;
+            ota_next  = ota + 2'd1;
+          end else begin
+            step_next = FLUSH;
+          end
+        end
+
+      FLUSH:
+        step_next = FINISHED;
+
+      default: ;
+    endcase
+  end
+
+  // Step through the search and register the codes
+  always_ff @(posedge clk or negedge search_rst_n) begin
+    if (!search_rst_n) begin
       step      <= IDLE;
       ota       <= 2'd0;
       bit_index <= 3'd5;
-      run       <= 1'b1;
-      ramp      <= 3'b000;
-      sel       <= 3'b000;
       code1     <= MID_SCALE;
       code2     <= MID_SCALE;
       code3     <= MID_SCALE;
       done      <= 1'b0;
     end else begin
-      case (step)
-        // Start settling OTA 1
-        IDLE: begin
-          step <= SETTLE;
-          ota  <= 2'd0;
-          run  <= 1'b0;
-          sel  <= one_hot(2'd0);
-        end
+      step <= step_next;
+      ota  <= ota_next;
 
-        // Ramp and try code 32
-        SETTLE: begin
-          step      <= DECIDE;
-          bit_index <= 3'd5;
-          ramp      <= one_hot(ota);
-        end
+      if (step == SETTLE)
+        bit_index <= 3'd5;
+      else if (step == DECIDE && bit_index != 3'd0)
+        bit_index <= bit_index - 3'd1;
 
-        // Keep or clear the trial bit, then move on
-        DECIDE: begin
-          case (ota)
-            2'd0:    code1 <= decide(code1, bit_index, cmp);
-            2'd1:    code2 <= decide(code2, bit_index, cmp);
-            default: code3 <= decide(code3, bit_index, cmp);
-          endcase
+      if (step == DECIDE) begin
+        case (ota)
+          2'd0:    code1 <= decide(code1, bit_index, cmp);
+          2'd1:    code2 <= decide(code2, bit_index, cmp);
+          default: code3 <= decide(code3, bit_index, cmp);
+        endcase
+      end
 
-          if (bit_index != 3'd0) begin
-            bit_index <= bit_index - 3'd1;
-          end else if (ota != 2'd2) begin
-            step <= SETTLE;
-            ota  <= ota + 2'd1;
-            ramp <= 3'b000;
-            sel  <= one_hot(ota + 2'd1);
-          end else begin
-            step <= FLUSH;
-            ramp <= 3'b000;
-            sel  <= 3'b000;
-          end
-        end
+      if (step_next == FINISHED)
+        done <= 1'b1;
+    end
+  end
 
-        // Release the filter
-        FLUSH: begin
-          step <= FINISHED;
-          run  <= 1'b1;
-          done <= 1'b1;
-        end
-
-        default: ;
-      endcase
+  // Launch the switch controls in phase 2
+  // They drive reset, short and multiplexer switches, so they must not move in
+  // phase 1. Each is decoded from the step that the next rising edge enters,
+  // which gives phase 1 the same controls as a launch at that rising edge.
+  always_ff @(negedge clk or negedge search_rst_n) begin
+    if (!search_rst_n) begin
+      run  <= 1'b1;
+      ramp <= 3'b000;
+      sel  <= 3'b000;
+    end else begin
+      run  <= step_next == FINISHED;
+      ramp <= step_next == DECIDE ? one_hot(ota_next) : 3'b000;
+      sel  <= step_next == SETTLE || step_next == DECIDE ? one_hot(ota_next) : 3'b000;
     end
   end
 

@@ -2,8 +2,9 @@
 
 // Use 10 ns ticks. The Icarus shim reports an error whenever ngspice backs up
 // by more than one tick after a rejected step, and ngspice backs up by about
-// 1 ns at clock edges. Outputs then move on a 10 ns grid, which is far inside
-// the 100 ns non-overlap gap.
+// 1 ns at clock edges. Outputs then move a few to 20 ns after the clk edge
+// that launched them, which can be longer than a non-overlap gap, so the
+// sequencer launches run, ramp and sel at the falling edge.
 `timescale 10ns / 10ns
 
 // Pack the ports into one vector each way, most significant bit first on
@@ -34,9 +35,11 @@ module spodix_trim_cosim (
     .done  (done)
   );
 
-  // Send run and the code MSBs inverted and undo it with kit inverters in the
-  // harness. d_cosim starts every output at 0 before the RTL has run, so this
-  // makes the DC operating point match the reset state.
+  // Send run and the code MSBs inverted, the other lines true
+  // Every line reaches its kit inverter inverted, and d_cosim starts every
+  // output at 0 before the RTL has run. The lines that reset to 1 are inverted
+  // here, and the lines that reset to 0 by XSPICE inverters after d_cosim, so
+  // the DC operating point is the reset state.
   assign d_out = {~run, ramp, sel,
                   ~code1[5], code1[4:0],
                   ~code2[5], code2[4:0],
