@@ -1,5 +1,15 @@
 # Trim figures from the output samples
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts ladder.tcl]
 
-measure::print [measure::trim_figures [file join $env(SIGNOFF_DIR) trim.dat]]
+# Fit each offset window at the prototype's poles
+# Windows count falling edges from release or done, with a tolerance in mV on the fit's
+# residual and standard error. Free poles need some 40 periods a window, which 30 trim
+# runs cannot afford. The untrimmed window is looser, because the filter still rings
+# from power-up there.
+measure::print [measure::trim_figures [file join $env(SIGNOFF_DIR) trim.dat] {
+    offset_before_mv {release -16 16 3 0.5}
+    offset_mv {done 2 16 3 0.3}
+    offset_late_mv {done 6 12 3 0.3}
+} 3 0.3 [ladder::poles $ladder::prototype_den]]

@@ -240,6 +240,22 @@ proc ladder::eigen3 {a} {
     error "eigenvalues did not converge"
 }
 
+# Poles in z of a cubic denominator in D = z^-1 - 1, lowest power first, as {re im}
+proc ladder::poles {den} {
+    # Multiply by z^3, so that each term d_k D^k becomes d_k (1 - z)^k z^(3 - k)
+    set cubic {}
+    set k 0
+    foreach d [ptrim $den] {
+        set term {1.0}
+        for {set i 0} {$i < 3} {incr i} { set term [pmul $term [expr {$i < $k ? {1.0 -1.0} : {0.0 1.0}}]] }
+        set cubic [padd $cubic [pscale $term $d]]
+        incr k
+    }
+    lassign $cubic c0 c1 c2 c3
+    if {abs($c3) < 1e-12} { error "the denominator has no cubic term in z" }
+    eigen3 [list [list [expr {-$c2 / $c3}] [expr {-$c1 / $c3}] [expr {-$c0 / $c3}]] {1.0 0.0 0.0} {0.0 1.0 0.0}]
+}
+
 # A capacitor set: dict with cf (3 values, fF), direct and diff (3 rows of 4: from y1 y2 y3 in), cpar (3 values, fF)
 
 proc ladder::coefficients {set} {

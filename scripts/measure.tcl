@@ -18,9 +18,10 @@ proc measure::read_wrdata {path columns} {
             error "$path:$line_number: expected [expr {2 * $columns}] numbers, found [llength $fields]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            # string is double takes nan and inf as well
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
                 close $handle
-                error "$path:$line_number: '$field' is not a number"
+                error "$path:$line_number: '$field' is not a finite number"
             }
         }
         lappend times [lindex $fields 0]
@@ -87,7 +88,9 @@ proc measure::sine_fit {times values frequency} {
             }
         }
     }
-    lassign [solve3 $n $r] offset a b
+    set solution [solve $n $r]
+    if {![llength $solution]} { error "sine fit is singular: the samples do not span the tone" }
+    lassign $solution offset a b
     set residual 0.0
     foreach t $times v $values {
         set fit [expr {$offset + $a * cos($w * $t) + $b * sin($w * $t)}]
@@ -99,27 +102,33 @@ proc measure::sine_fit {times values frequency} {
     list $amplitude $phase $offset [expr {sqrt($residual / [llength $times])}]
 }
 
-proc measure::solve3 {m r} {
-    for {set k 0} {$k < 3} {incr k} {
+# Gaussian elimination with partial pivoting; returns {} when the matrix is singular
+proc measure::solve {m r} {
+    set size [llength $r]
+    set largest 0.0
+    for {set i 0} {$i < $size} {incr i} {
+        set largest [expr {max($largest, abs([lindex $m $i $i]))}]
+    }
+    for {set k 0} {$k < $size} {incr k} {
         set pivot $k
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
             if {abs([lindex $m $i $k]) > abs([lindex $m $pivot $k])} { set pivot $i }
         }
-        if {abs([lindex $m $pivot $k]) < 1e-12} { error "sine fit is singular: the samples do not span the tone" }
+        if {abs([lindex $m $pivot $k]) <= 1e-12 * $largest} { return {} }
         set row [lindex $m $k]; lset m $k [lindex $m $pivot]; lset m $pivot $row
         set x [lindex $r $k]; lset r $k [lindex $r $pivot]; lset r $pivot $x
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
             set f [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
-            for {set j $k} {$j < 3} {incr j} {
+            for {set j $k} {$j < $size} {incr j} {
                 lset m $i $j [expr {[lindex $m $i $j] - $f * [lindex $m $k $j]}]
             }
             lset r $i [expr {[lindex $r $i] - $f * [lindex $r $k]}]
         }
     }
-    set x {0.0 0.0 0.0}
-    for {set i 2} {$i >= 0} {incr i -1} {
+    set x [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
         set sum [lindex $r $i]
-        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
             set sum [expr {$sum - [lindex $m $i $j] * [lindex $x $j]}]
         }
         lset x $i [expr {$sum / [lindex $m $i $i]}]
@@ -168,32 +177,327 @@ proc measure::tone_figures {path frequency amplitude settle} {
         offset_mv [expr {1000.0 * $offset}] residual_mv [expr {1000.0 * $residual}] samples [llength $window]
 }
 
-# Mean of out - vcm at the given times, in mV
-proc measure::offset_mv {times out vcm at} {
-    mean [lmap v [sample $times $out $at] m [sample $times $vcm $at] {expr {1000.0 * ($v - $m)}}]
+proc measure::dot {x y} {
+    set sum 0.0
+    foreach a $x b $y { set sum [expr {$sum + $a * $b}] }
+    return $sum
 }
 
-# Offsets before and after the trim, periods from release to done, and the codes found
-proc measure::trim_figures {path} {
+# Least squares by modified Gram-Schmidt, every projection taken twice. Returns
+# {coefficients residual diagonal basis}, or {} when a column depends on those before it.
+proc measure::least_squares {columns target} {
+    set size [llength $columns]
+    set r [lrepeat $size [lrepeat $size 0.0]]
+    set basis {}
+    set diagonal {}
+    foreach column $columns {
+        set k [llength $basis]
+        set length [expr {sqrt([dot $column $column])}]
+        set v $column
+        for {set pass 0} {$pass < 2} {incr pass} {
+            set j 0
+            foreach q $basis {
+                set d [dot $q $v]
+                lset r $j $k [expr {[lindex $r $j $k] + $d}]
+                set v [lmap x $v y $q {expr {$x - $d * $y}}]
+                incr j
+            }
+        }
+        set norm [expr {sqrt([dot $v $v])}]
+        if {$norm <= 1e-12 * $length} { return {} }
+        lset r $k $k $norm
+        lappend diagonal $norm
+        lappend basis [lmap x $v {expr {$x / $norm}}]
+    }
+
+    # Project the target out twice as well
+    set residual $target
+    set projections [lrepeat $size 0.0]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set j 0
+        foreach q $basis {
+            set d [dot $q $residual]
+            lset projections $j [expr {[lindex $projections $j] + $d}]
+            set residual [lmap x $residual y $q {expr {$x - $d * $y}}]
+            incr j
+        }
+    }
+
+    # Back-substitute
+    set coefficients [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $projections $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $r $i $j] * [lindex $coefficients $j]}]
+        }
+        lset coefficients $i [expr {$sum / [lindex $r $i $i]}]
+    }
+    list $coefficients $residual $diagonal $basis
+}
+
+# Free responses of x[n] = a1 x[n-1] + ... + ap x[n-p], one for each unit initial value
+proc measure::recurrence_modes {a count} {
+    set order [llength $a]
+    set modes {}
+    for {set j 0} {$j < $order} {incr j} {
+        set x {}
+        for {set n 0} {$n < $count} {incr n} {
+            if {$n < $order} {
+                lappend x [expr {$n == $j ? 1.0 : 0.0}]
+                continue
+            }
+            set sum 0.0
+            set i 1
+            foreach coefficient $a {
+                set sum [expr {$sum + $coefficient * [lindex $x [expr {$n - $i}]]}]
+                incr i
+            }
+            lappend x $sum
+        }
+        lappend modes $x
+    }
+    return $modes
+}
+
+# Derivatives of a free response x of the recurrence by each of a1 ... ap
+proc measure::recurrence_derivatives {a x} {
+    set order [llength $a]
+    set count [llength $x]
+    set derivatives {}
+    for {set i 1} {$i <= $order} {incr i} {
+        set d {}
+        for {set n 0} {$n < $count} {incr n} {
+            if {$n < $order} {
+                lappend d 0.0
+                continue
+            }
+            set sum [lindex $x [expr {$n - $i}]]
+            set k 1
+            foreach coefficient $a {
+                set sum [expr {$sum + $coefficient * [lindex $d [expr {$n - $k}]]}]
+                incr k
+            }
+            lappend d $sum
+        }
+        lappend derivatives $d
+    }
+    return $derivatives
+}
+
+# True when every pole of the recurrence lies inside the unit circle (Schur-Cohn step-down)
+proc measure::decays {a} {
+    set polynomial [list 1.0 {*}[lmap coefficient $a {expr {-$coefficient}}]]
+    for {set m [llength $a]} {$m >= 1} {incr m -1} {
+        set reflection [lindex $polynomial $m]
+        if {abs($reflection) >= 1.0} { return 0 }
+        set lower {}
+        for {set i 0} {$i < $m} {incr i} {
+            lappend lower [expr {([lindex $polynomial $i] - $reflection * [lindex $polynomial [expr {$m - $i}]]) / (1.0 - $reflection ** 2)}]
+        }
+        set polynomial $lower
+    }
+    return 1
+}
+
+# Settled level of a record that rings down to a constant, and its standard error. The
+# record is fitted by a constant plus a free response of x[n] = a1 x[n-1] + ... + ap x[n-p],
+# in which the constant and the initial values are projected out and a1 ... ap are found
+# by Levenberg-Marquardt steps from the linear-prediction (Prony) solution. Order 3 matches
+# the filter, which rings with one complex pole pair and one real pole once its input is
+# held. Linear prediction alone is not used, because its noisy regressors move the level
+# by up to a millivolt at the simulator's noise of about 0.01 mV.
+# A fit that is singular, does not converge, does not decay or leaves a standard error
+# above the tolerance gives way to the mean of the later half of the record, and only
+# when the whole record is flat within the tolerance; otherwise it is an error.
+proc measure::settled_level {values {order 3} {tolerance 0.05}} {
+    if {![string is integer -strict $order] || $order < 1} { error "the fit order is a positive integer, not '$order'" }
+    if {![string is double -strict $tolerance] || $tolerance < 0} { error "the tolerance is a number of 0 or more, not '$tolerance'" }
+    set count [llength $values]
+    set needed [expr {2 * (2 * $order + 1)}]
+    if {$count < $needed} { error "a fit of order $order needs $needed samples or more, got $count" }
+
+    # Centre and scale the record
+    set centre [mean $values]
+    set scale 0.0
+    foreach v $values { set scale [expr {max($scale, abs($v - $centre))}] }
+    if {$scale == 0.0} { return [flat_level $values $tolerance "the samples are constant"] }
+    set u [lmap v $values {expr {($v - $centre) / $scale}}]
+    set one [lrepeat $count 1.0]
+
+    # Start from linear prediction
+    set columns [list [lrepeat [expr {$count - $order}] 1.0]]
+    for {set i 1} {$i <= $order} {incr i} { lappend columns [lrange $u [expr {$order - $i}] end-$i] }
+    set prediction [least_squares $columns [lrange $u $order end]]
+    if {![llength $prediction]} { return [flat_level $values $tolerance "the fit is singular"] }
+    set a [lrange [lindex $prediction 0] 1 end]
+    set fit [least_squares [list {*}[recurrence_modes $a $count] $one] $u]
+    if {![llength $fit]} { return [flat_level $values $tolerance "the fit is singular"] }
+    lassign $fit coefficients residual diagonal basis
+    set cost [dot $residual $residual]
+
+    # Damped Gauss-Newton steps on a1 ... ap
+    set damping 1e-3
+    set converged 0
+    for {set step 0} {$step < 100 && !$converged} {incr step} {
+        set response [lmap y $u e $residual {expr {$y - $e - [lindex $coefficients end]}}]
+        set gradients {}
+        foreach d [recurrence_derivatives $a $response] {
+            foreach q $basis {
+                set projection [dot $q $d]
+                set d [lmap x $d y $q {expr {$x - $projection * $y}}]
+            }
+            lappend gradients $d
+        }
+        set normal [lmap g $gradients {lmap h $gradients {dot $g $h}}]
+        for {set i 0} {$i < $order} {incr i} { lset normal $i $i [expr {[lindex $normal $i $i] * (1.0 + $damping)}] }
+        set change [solve $normal [lmap g $gradients {dot $g $residual}]]
+        set trial {}
+        if {[llength $change]} {
+            set next [lmap x $a dx $change {expr {$x + $dx}}]
+            set trial [least_squares [list {*}[recurrence_modes $next $count] $one] $u]
+        }
+        if {[llength $trial] && [dot [lindex $trial 1] [lindex $trial 1]] < $cost} {
+            set next_cost [dot [lindex $trial 1] [lindex $trial 1]]
+            set converged [expr {$cost - $next_cost <= 1e-10 * $cost}]
+            set a $next
+            lassign $trial coefficients residual diagonal basis
+            set cost $next_cost
+            set damping [expr {max($damping / 10.0, 1e-12)}]
+        } else {
+            # Heavy damping that still finds no lower cost means the minimum is reached
+            set damping [expr {$damping * 10.0}]
+            set converged [expr {$damping > 1e8}]
+        }
+    }
+    if {!$converged} { return [flat_level $values $tolerance "the fit does not converge in 100 steps"] }
+    if {![decays $a]} { return [flat_level $values $tolerance "the fit has a pole on or outside the unit circle"] }
+
+    # Standard error of the constant, placed last in the QR factor of the whole Jacobian
+    set response [lmap y $u e $residual {expr {$y - $e - [lindex $coefficients end]}}]
+    set jacobian [least_squares [list {*}[recurrence_modes $a $count] {*}[recurrence_derivatives $a $response] $one] $u]
+    if {![llength $jacobian]} { return [flat_level $values $tolerance "the fit is singular"] }
+    set uncertainty [expr {$scale * sqrt($cost / ($count - 2 * $order - 1)) / [lindex $jacobian 2 end]}]
+    if {$uncertainty > $tolerance} {
+        return [flat_level $values $tolerance [format "the fit leaves the level uncertain by %.3g" $uncertainty]]
+    }
+    list [expr {$centre + $scale * [lindex $coefficients end]}] $uncertainty
+}
+
+# Settled level of a record that rings down with known poles, and its standard error.
+# The record is fitted by a constant plus one column for each mode (r^n cos and r^n sin
+# for a complex pair, q^n for a real pole), which is linear and needs only a short
+# record. Poles are {re im}, with a conjugate pair given once or twice. A fit whose
+# residual or standard error exceeds the tolerance is an error, because then the
+# record does not ring with these poles.
+proc measure::level_at_poles {values poles {tolerance 0.05}} {
+    if {![string is double -strict $tolerance] || $tolerance < 0} { error "the tolerance is a number of 0 or more, not '$tolerance'" }
+    set count [llength $values]
+    set columns {}
+    foreach pole $poles {
+        lassign $pole re im
+        if {![string is double -strict $re] || ![string is double -strict $im]} { error "a pole is {re im}, not '$pole'" }
+        if {hypot($re, $im) >= 1.0} { error "the pole $re$im does not decay" }
+        if {abs($im) <= 1e-9 * abs($re)} { set im 0.0 }
+        if {$im < 0} continue
+        set magnitude [expr {hypot($re, $im)}]
+        set angle [expr {atan2($im, $re)}]
+        set cosine {}
+        set sine {}
+        for {set n 0} {$n < $count} {incr n} {
+            lappend cosine [expr {$magnitude ** $n * cos($n * $angle)}]
+            lappend sine [expr {$magnitude ** $n * sin($n * $angle)}]
+        }
+        lappend columns $cosine
+        if {$im > 0} { lappend columns $sine }
+    }
+    set needed [expr {2 * ([llength $columns] + 1)}]
+    if {$count < $needed} { error "a fit with [llength $columns] modes needs $needed samples or more, got $count" }
+    set fit [least_squares [list {*}$columns [lrepeat $count 1.0]] $values]
+    if {![llength $fit]} { error "the fit at the given poles is singular" }
+    lassign $fit coefficients residual diagonal
+    set rms [expr {sqrt([dot $residual $residual] / ($count - [llength $columns] - 1))}]
+    set uncertainty [expr {$rms / [lindex $diagonal end]}]
+    if {$rms > $tolerance} { error [format "the record does not ring with the given poles: residual %.3g rms, more than the tolerance of %.3g" $rms $tolerance] }
+    if {$uncertainty > $tolerance} { error [format "the fit leaves the level uncertain by %.3g, more than the tolerance of %.3g" $uncertainty $tolerance] }
+    list [lindex $coefficients end] $uncertainty
+}
+
+# Mean of the later half of a record that is flat within the tolerance, and the spread
+proc measure::flat_level {values tolerance reason} {
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    if {$spread > $tolerance} {
+        error [format "%s, and the samples spread over %.3g, more than the tolerance of %.3g" $reason $spread $tolerance]
+    }
+    list [mean [lrange $values [expr {[llength $values] / 2}] end]] $spread
+}
+
+# out - vcm at the given times, in mV
+proc measure::levels_mv {times out vcm at} {
+    lmap v [sample $times $out $at] m [sample $times $vcm $at] {expr {1000.0 * ($v - $m)}}
+}
+
+# Falling edges of a window {reference first count ?order? ?tolerance?}. Edge 0 is the
+# first after the reference and edge -1 the last before it.
+proc measure::window_edges {name window falling references} {
+    if {[llength $window] < 3 || [llength $window] > 5} { error "window $name is {reference first count ?order? ?tolerance?}, not '$window'" }
+    lassign $window reference first count
+    if {![dict exists $references $reference]} { error "window $name starts from [join [dict keys $references] " or "], not '$reference'" }
+    if {![string is integer -strict $first] || ![string is integer -strict $count] || $count < 1} {
+        error "window $name needs a whole first edge and a count of 1 or more, not '$first $count'"
+    }
+    set last [expr {$first + $count - 1}]
+    if {$first < 0 && $last >= 0} { error "window $name straddles $reference" }
+    set t_reference [dict get $references $reference]
+    if {$first >= 0} {
+        set edges [lmap t $falling {if {$t > $t_reference} {set t} else continue}]
+        if {[llength $edges] <= $last} {
+            error "the run ends [llength $edges] periods after $reference; window $name needs [expr {$last + 1}]"
+        }
+        return [lrange $edges $first $last]
+    }
+    set edges [lmap t $falling {if {$t < $t_reference} {set t} else continue}]
+    set available [llength $edges]
+    if {$available < -$first} { error "the run has $available periods before $reference; window $name needs [expr {-$first}]" }
+    lrange $edges [expr {$available + $first}] [expr {$available + $last}]
+}
+
+# Periods from release to done, the output one period after done, the codes found, and for
+# each window the settled offset in mV with its standard error, or the spread of a flat
+# record, as NAME_sigma_mv for NAME_mv. A window's own order and tolerance override those
+# given here. With poles, every window is fitted at those poles instead of free ones.
+proc measure::trim_figures {path windows {order 3} {tolerance 0.05} {poles {}}} {
     lassign [read_wrdata $path 23] times columns
     lassign $columns out clk vcm done rst_n
     lassign [edges $times $clk] falling period vdd
     set t_release [first_rise $times $rst_n [expr {$vdd / 2}] rst_n]
     set t_done [first_rise $times $done [expr {$vdd / 2}] done]
-    set before [lmap t $falling {if {$t < $t_release && $t > $t_release - 10.5 * $period} {set t} else continue}]
-    set after [lmap t $falling {if {$t > $t_done} {set t} else continue}]
-    if {[llength $before] < 10} { error "fewer than 10 samples before release" }
-    # Two five-sample windows, the first 16 periods after done
-    set first 16
-    set late [expr {$first + 5}]
-    set needed [expr {$late + 5}]
-    if {[llength $after] < $needed} { error "the run ends [llength $after] periods after done; $needed are needed" }
-    set figures [dict create \
-        offset_before_mv [offset_mv $times $out $vcm $before] \
-        cycles [expr {($t_done - $t_release) / $period}] \
-        out_after_done_mv [offset_mv $times $out $vcm [list [lindex $after 1]]] \
-        offset_mv [offset_mv $times $out $vcm [lrange $after $first [expr {$late - 1}]]] \
-        offset_late_mv [offset_mv $times $out $vcm [lrange $after $late [expr {$needed - 1}]]]]
+    set references [dict create release $t_release done $t_done]
+
+    # Settled offsets
+    set figures [dict create]
+    dict for {name window} $windows {
+        set at [window_edges $name $window $falling $references]
+        lassign [lrange $window 3 4] window_order window_tolerance
+        if {$window_order eq ""} { set window_order $order }
+        if {$window_tolerance eq ""} { set window_tolerance $tolerance }
+        try {
+            set levels [levels_mv $times $out $vcm $at]
+            if {[llength $poles]} {
+                lassign [level_at_poles $levels $poles $window_tolerance] level uncertainty
+            } else {
+                lassign [settled_level $levels $window_order $window_tolerance] level uncertainty
+            }
+        } on error message {
+            error "window $name: $message"
+        }
+        dict set figures $name $level
+        dict set figures [regsub {(_mv)?$} $name {_sigma_mv}] $uncertainty
+    }
+
+    dict set figures cycles [expr {($t_done - $t_release) / $period}]
+    dict set figures out_after_done_mv [levels_mv $times $out $vcm [window_edges out_after_done_mv {done 1 1} $falling $references]]
+
+    # Codes read at the end of the run
     set t_end [lindex $times end]
     foreach name {code1 code2 code3} first {5 11 17} {
         set code 0

@@ -33,3 +33,11 @@ check "slow set refused" {[string match "*slowest phase-1 mode*" $failures]}
 # Self-loops that leave a coupling negative
 check_error "wrong-signed coupling refused" {fit::sections 20.0 20.5} "*wrong sign*"
 check_error "garbled set refused" {ladder::check_set [dict create cf {1 x 1} direct {} diff {} cpar {}]} "*not a non-negative number*"
+
+# Poles of the prototype: a pair at 0.920 and 868 Hz, a real pole at 11/13
+set poles [lsort -real -index 1 [ladder::poles $ladder::prototype_den]]
+lassign $poles lower real upper
+check "prototype pair magnitude" {abs(hypot([lindex $upper 0], [lindex $upper 1]) - 0.92040) < 1e-4 && abs(hypot([lindex $lower 0], [lindex $lower 1]) - 0.92040) < 1e-4}
+check "prototype pair frequency" {abs(atan2([lindex $upper 1], [lindex $upper 0]) * 37790.0 / (2 * acos(-1.0)) - 868.1) < 0.2}
+check "prototype real pole" {abs([lindex $real 0] - 11.0 / 13.0) < 1e-9 && abs([lindex $real 1]) < 1e-9}
+check_error "poles refuse a denominator without a cubic term in z" {ladder::poles {1.0 1.0 0.0 0.0}} "*cubic*"

@@ -38,20 +38,133 @@ cases::tone $path 1000.0 0.5 0.0 3.5e-3
 check_error "tone refuses a run too short after done" {measure::tone_figures $path 1000.0 0.2 2.5e-3} "*too short*"
 check_error "tone refuses a missing file" {measure::tone_figures [file join $scratch none.dat] 1000.0 0.2 2.5e-3} "*no waveform*"
 check_error "tone refuses a garbled file" {measure::tone_figures [file join $here cases garbled.dat] 1000.0 0.2 2.5e-3} "*expected 10 numbers*"
+check_error "tone refuses a nan" {measure::tone_figures [file join $here cases nan.dat] 1000.0 0.2 2.5e-3} "*nan*not a finite number*"
+
+# Settled level of a ring: a pair at |z| = 0.95 and a real pole, both signs of level and ring
+proc ring_record {level amplitude first count {noise 0.0}} {
+    set seed 20261223
+    set record {}
+    for {set n $first} {$n < $first + $count} {incr n} {
+        set seed [expr {($seed * 1103515245 + 12345) % 2147483648}]
+        lappend record [expr {$level + [cases::ring_mv $n $amplitude] + $noise * (2.0 * $seed / 2147483648.0 - 1.0)}]
+    }
+    return $record
+}
+
+# A record of count samples of an expression in n
+proc samples {count expression} {
+    set record {}
+    for {set n 0} {$n < $count} {incr n} { lappend record [expr $expression] }
+    return $record
+}
+
+foreach {level amplitude} {1.6 5.0 -1.6 5.0 1.6 -5.0 -1.6 -5.0} {
+    lassign [measure::settled_level [ring_record $level $amplitude 2 39]] fitted sigma
+    check "settled level $level under a ring of $amplitude" {abs($fitted - $level) < 1e-6 && $sigma < 1e-6}
+}
+set record [ring_record 3.2 5.0 2 39]
+lassign [measure::settled_level $record] fitted
+check "settled level twice as large" {abs($fitted - 3.2) < 1e-6}
+check "settled level differs from the window mean" {abs([measure::mean $record] - 3.2) > 0.5}
+lassign [measure::settled_level [ring_record 1.6 5.0 2 59 0.01]] fitted sigma
+check "settled level under 0.01 mV of noise" {abs($fitted - 1.6) < 0.01 && $sigma < 0.01}
+set pair [samples 30 {1.6 + 5.0 * 0.95 ** $n * cos(0.14 * $n)}]
+lassign [measure::settled_level $pair 2] fitted
+check "order 2 fits a lone pair" {abs($fitted - 1.6) < 1e-6}
+check_error "order 3 finds a lone pair singular" {measure::settled_level $pair} "*singular*spread*"
+set growing [samples 30 {1.6 + 5.0 * 1.05 ** $n * cos(0.14 * $n) - 3.0 * 0.85 ** $n}]
+check_error "settled level refuses a growing ring" {measure::settled_level $growing} "*unit circle*"
+set drift [samples 30 {1.6 + 0.1 * $n}]
+check_error "settled level refuses a drift" {measure::settled_level $drift} "*spread over 2.9*"
+set flat [samples 32 {-0.8 + ($n % 2 ? 0.004 : -0.004)}]
+lassign [measure::settled_level $flat] fitted spread
+check "flat record gives its later mean" {abs($fitted + 0.8) < 1e-9 && abs($spread - 0.008) < 1e-9}
+check "constant record gives its level" {[lindex [measure::settled_level [lrepeat 20 2.5]] 0] == 2.5}
+check_error "settled level refuses a short record" {measure::settled_level [ring_record 1.6 5.0 2 13]} "*14 samples*"
+check_error "settled level refuses a loose tolerance of noise" {measure::settled_level [ring_record 1.6 5.0 2 39 0.5]} "*uncertain by*"
+check_error "settled level refuses order 0" {measure::settled_level $record 0} "*positive integer*"
+check_error "settled level refuses a negative tolerance" {measure::settled_level $record 3 -0.1} "*0 or more*"
+
+# Settled level at known poles: a pair at 0.92 and 868 Hz and a real pole at 0.85
+set angle [expr {2 * acos(-1.0) * 868.0 / 37790.0}]
+set known [list [list [expr {0.92 * cos($angle)}] [expr {0.92 * sin($angle)}]] [list [expr {0.92 * cos($angle)}] [expr {-0.92 * sin($angle)}]] {0.85 0.0}]
+proc known_ring {level amplitude count} {
+    global angle
+    samples $count "$level + $amplitude * (0.92 ** \$n * cos($angle * \$n + 0.4) - 0.6 * 0.85 ** \$n)"
+}
+foreach {level amplitude} {1.6 5.0 -1.6 5.0 1.6 -5.0 -1.6 -5.0} {
+    lassign [measure::level_at_poles [known_ring $level $amplitude 16] $known] fitted sigma
+    check "level at poles $level under a ring of $amplitude" {abs($fitted - $level) < 1e-9 && $sigma < 1e-9}
+}
+set record [known_ring 3.2 5.0 16]
+check "level at poles twice as large" {abs([lindex [measure::level_at_poles $record $known] 0] - 3.2) < 1e-9}
+check "level at poles differs from the window mean" {abs([measure::mean $record] - 3.2) > 0.3}
+check "level at poles takes a pair given once" {abs([lindex [measure::level_at_poles $record [list [lindex $known 0] {0.85 0.0}]] 0] - 3.2) < 1e-9}
+set other_angle [expr {2 * acos(-1.0) * 2000.0 / 37790.0}]
+set other [samples 16 "1.6 + 5.0 * (0.8 ** \$n * cos($other_angle * \$n + 0.4) - 0.6 * 0.6 ** \$n)"]
+check_error "level at poles refuses a ring at other poles" {measure::level_at_poles $other $known} "*does not ring with the given poles*"
+check_error "level at poles refuses a short record" {measure::level_at_poles [known_ring 1.6 5.0 7] $known} "*8 samples*"
+check_error "level at poles refuses a pole that does not decay" {measure::level_at_poles $record {{1.0 0.0}}} "*does not decay*"
+check_error "level at poles refuses a garbled pole" {measure::level_at_poles $record {{0.9 x}}} "*{re im}*"
+check_error "level at poles refuses noise above the tolerance" {measure::level_at_poles [lmap v $record n [samples 16 {$n % 2}] {expr {$v + 0.2 * $n}}] $known} "*residual*"
 
 # Trim figures: unequal offsets and codes that differ when bit-reversed
+set windows {offset_before_mv {release -40 40} offset_mv {done 2 49} offset_late_mv {done 10 41}}
 set path [file join $scratch trim.dat]
-cases::trim $path 4.5 -0.8 20 22.5 {41 19 58}
-set figures [measure::trim_figures $path]
-check "untrimmed offset" {abs([dict get $figures offset_before_mv] - 4.5) < 1e-6}
-check "trimmed offset" {abs([dict get $figures offset_mv] + 0.8) < 1e-6}
-check "second window" {abs([dict get $figures offset_late_mv] + 0.8) < 1e-6}
+cases::trim $path 4.5 -0.8 41 22.5 {41 19 58}
+set figures [measure::trim_figures $path $windows]
+check "untrimmed offset" {abs([dict get $figures offset_before_mv] - 4.5) < 1e-3}
+check "trimmed offset" {abs([dict get $figures offset_mv] + 0.8) < 1e-3}
+check "second window" {abs([dict get $figures offset_late_mv] + 0.8) < 1e-3}
+check "standard errors" {[dict get $figures offset_sigma_mv] < 1e-3 && [dict get $figures offset_late_sigma_mv] < 1e-3}
 check "periods to done" {abs([dict get $figures cycles] - 22.5) < 1e-3}
+check "output one period after done" {abs([dict get $figures out_after_done_mv] - (-0.8 + [cases::ring_mv 1.25 5.0])) < 1e-3}
 check "codes in bit order" {[dict get $figures code1] == 41 && [dict get $figures code2] == 19 && [dict get $figures code3] == 58}
-cases::trim $path -0.8 4.5 20 22.5 {41 19 58}
-set figures [measure::trim_figures $path]
-check "offsets in the other order" {abs([dict get $figures offset_before_mv] + 0.8) < 1e-6 && abs([dict get $figures offset_mv] - 4.5) < 1e-6}
-cases::trim $path 4.5 -0.8 20 200 {41 19 58}
-check_error "trim refuses a run where done never rises" {measure::trim_figures $path} "*done never rises*"
-cases::trim $path 4.5 -0.8 20 22.5 {41 19 58} 60
-check_error "trim refuses a run too short after done" {measure::trim_figures $path} "*26 are needed*"
+cases::trim $path -0.8 4.5 41 22.5 {41 19 58}
+set figures [measure::trim_figures $path $windows]
+check "offsets in the other order" {abs([dict get $figures offset_before_mv] + 0.8) < 1e-3 && abs([dict get $figures offset_mv] - 4.5) < 1e-3}
+cases::trim $path 1.6 3.2 41 22.5 {41 19 58} -5.0
+set figures [measure::trim_figures $path $windows]
+check "trimmed offset under an inverted ring" {abs([dict get $figures offset_mv] - 3.2) < 1e-3 && abs([dict get $figures offset_late_mv] - 3.2) < 1e-3}
+set plain {}
+for {set k 2} {$k <= 50} {incr k} { lappend plain [expr {3.2 + [cases::ring_mv [expr {$k + 0.25}] -5.0]}] }
+check "window mean is off under the ring" {abs([measure::mean $plain] - 3.2) > 0.1}
+check_error "a window's own order applies" {measure::trim_figures $path {offset_mv {done 2 39 20}}} "*window offset_mv: a fit of order 20 needs 82*"
+check_error "a window's own tolerance applies" {measure::trim_figures $path {offset_mv {done 2 39 3 0.0}}} "*window offset_mv: *tolerance of 0*"
+cases::trim $path 4.5 -0.8 41 200 {41 19 58}
+check_error "trim refuses a run where done never rises" {measure::trim_figures $path $windows} "*done never rises*"
+cases::trim $path 4.5 -0.8 41 22.5 {41 19 58} 5.0 100
+check_error "trim refuses a run too short after done" {measure::trim_figures $path $windows} "*window offset_mv needs 51*"
+cases::trim $path 4.5 -0.8 30 22.5 {41 19 58}
+check_error "trim refuses a run too short before release" {measure::trim_figures $path $windows} "*window offset_before_mv needs 40*"
+check_error "trim refuses a window too short for the fit" {measure::trim_figures $path {offset_mv {done 2 13}}} "*window offset_mv: *14 samples*"
+check_error "trim refuses a window across done" {measure::trim_figures $path {offset_mv {done -2 29}}} "*straddles done*"
+check_error "trim refuses an unknown reference" {measure::trim_figures $path {offset_mv {start 2 29}}} "*release or done*"
+check_error "trim refuses a garbled file" {measure::trim_figures [file join $here cases garbled.dat] $windows} "*expected 46 numbers*"
+check_error "trim refuses a missing file" {measure::trim_figures [file join $scratch none.dat] $windows} "*no waveform*"
+
+# Slice speed from ngspice logs
+source [file join $root scripts speed.tcl]
+set logs [file join $here cases]
+check "analysis time of a known log" {[speed::analysis_seconds [file join $logs speed_run.log]] == 244.135}
+check "seconds a period of the known log" {abs([speed::seconds_per_period [speed::analysis_seconds [file join $logs speed_run.log]] 20] - 12.20675) < 1e-9}
+check "periods of the slice deck" {[speed::slice_periods [file join $root benches speed.sp]] == 20}
+check_error "speed refuses a garbled time line" {speed::analysis_seconds [file join $logs speed_garbled.log]} "*no positive number of seconds*"
+check_error "speed refuses a stopped run" {speed::analysis_seconds [file join $logs speed_stopped.log]} "*0 lines of total analysis time*"
+check_error "speed refuses a missing log" {speed::analysis_seconds [file join $logs none.log]} "*no ngspice log*"
+check_error "speed refuses a zero time" {speed::seconds_per_period 0.0 20} "*not a positive number*"
+check_error "speed refuses a deck without tstop" {speed::slice_periods [file join $root benches harness.spice]} "*no tstop*"
+check_error "speed refuses a run folder without a log" {speed::run_log $logs} "*0 run.log files*"
+set folder [file join $scratch speed_run]
+file delete -force $folder
+file mkdir [file join $folder spec speed typical]
+file copy [file join $logs speed_run.log] [file join $folder spec speed typical run.log]
+check "run log found below the run folder" {[speed::run_log $folder] eq [file join $folder spec speed typical run.log]}
+file mkdir [file join $folder spec speed slow_cold]
+file copy [file join $logs speed_run.log] [file join $folder spec speed slow_cold run.log]
+check_error "speed refuses two run logs" {speed::run_log $folder} "*2 run.log files*"
+
+# Bench entry carried to the reference configuration
+set configuration "\[\[bench\]\]\nname = \"loop\"\ndeck = \"benches/loop.sp\"\n\n# Slice\n\[\[bench\]\]\nname = \"speed\"\ndeck = \"benches/speed.sp\"\nminutes = 20\n\n# Faults\n\[\[fault\]\]\nname = \"speed\"\n"
+check "bench entry by name" {[speed::bench_entry $configuration speed] eq "\[\[bench\]\]\nname = \"speed\"\ndeck = \"benches/speed.sp\"\nminutes = 20"}
+check "no entry for an unknown bench" {[speed::bench_entry $configuration tone_1k] eq ""}

@@ -61,13 +61,31 @@ proc cases::tone {path frequency gain offset {done_at 6e-4} {periods 160}} {
     write $path $times [list $out $clk $vcm [step $times $done_at 1.2] [step $times 5e-5 1.2]]
 }
 
-# Trim run: out - vcm is before_mv until release, after_mv once done, with given codes
-proc cases::trim {path before_mv after_mv release_periods done_periods codes {periods 104}} {
+# Filter ring in mV, s periods after it starts: a complex pair at |z| = 0.95 and 850 Hz
+# and a real pole at 0.85
+proc cases::ring_mv {s amplitude} {
+    set angle [expr {2 * acos(-1.0) * 850.0 / 37790.0}]
+    expr {$amplitude * (0.95 ** $s * cos($angle * $s + 0.4) - 0.6 * 0.85 ** $s)}
+}
+
+# Trim run: out - vcm rings from t = 0 towards before_mv until release, holds 40 mV while
+# the trim runs, and rings towards after_mv once done; the codes are held throughout
+proc cases::trim {path before_mv after_mv release_periods done_periods codes {ring_mv 5.0} {periods 120}} {
     variable period
     set release [expr {($release_periods + 0.25) * $period}]
     set done [expr {$release + $done_periods * $period}]
     lassign [clock_times $periods 1.2 [list $release $done]] times clk
-    set out [lmap t $times {expr {0.6 + 1e-3 * ($t < $release ? $before_mv : ($t > $done ? $after_mv : 40.0))}}]
+    set out {}
+    foreach t $times {
+        if {$t < $release} {
+            set level [expr {$before_mv + [ring_mv [expr {$t / $period}] [expr {-1.5 * $ring_mv}]]}]
+        } elseif {$t > $done} {
+            set level [expr {$after_mv + [ring_mv [expr {($t - $done) / $period}] $ring_mv]}]
+        } else {
+            set level 40.0
+        }
+        lappend out [expr {0.6 + 1e-3 * $level}]
+    }
     set vcm [lmap t $times {expr {0.6}}]
     set columns [list $out $clk $vcm [step $times $done 1.2] [step $times $release 1.2]]
     foreach code $codes {
