@@ -15,27 +15,20 @@ rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
 rrst rst_src rst_n 100
 
-* Time-step guides, loaded by nothing in the filter
-* ngspice with the PSP models stops with 'timestep too small' when a large step
-* runs into the end of a non-overlap gap, which no source edge marks. These
-* sources only place breakpoints every 10 ns from 40 to 150 ns after each clk
-* edge, so the steps are short where the gaps end at every corner.
-vguide1 guide1 0 pulse(0 1 {period/2+40n} 10n 10n 10n {period/2})
-vguide2 guide2 0 pulse(0 1 {period/2+80n} 10n 10n 10n {period/2})
-vguide3 guide3 0 pulse(0 1 {period/2+120n} 10n 10n 10n {period/2})
-rguide1 guide1 0 1k
-rguide2 guide2 0 1k
-rguide3 guide3 0 1k
-
 * Tone through the source impedance
 vsig sig 0 sin({vdd/2} {amplitude} {fin})
 rsig sig in 10k
 
-* ADC sampling capacitor: on out while clk is high, discharged to ground while it is low
-xadcbuf clk_adc clk vdd 0 sg13g2_buf_1
-xadcinv clk_adcn clk vdd 0 sg13g2_inv_1
-xadcs out adc clk_adc clk_adcn vdd 0 tgate
-xadcd 0 adc clk_adcn clk_adc vdd 0 tgate
+* ADC sampling capacitor: on out while its clock is high, discharged to ground while it is low
+* The ADC clock is clk delayed by t_adc, so that the ADC opens its switch after the
+* out switch has opened on the advanced phase.
+.param t_adc=10n
+vclk_adc clk_adc_src 0 pulse(0 {vdd} {period/2+t_adc} 2n 2n {period/2-2n} {period})
+rclk_adc clk_adc_src clk_adc 100
+xadcinv adc_onb clk_adc vdd 0 sg13g2_inv_1
+xadcon adc_on adc_onb vdd 0 sg13g2_inv_1
+xadcs out adc adc_on adc_onb vdd 0 tgate
+xadcd 0 adc adc_onb adc_on vdd 0 tgate
 xcadc adc 0 cap_cmim w=36.5u l=36.5u m=1
 
 * Filter and trim logic
