@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 IMAGE := build/rtl/spodix_trim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl caps tone test unit signoff clean
+.PHONY: all netlists rtl caps tone test unit signoff speed clean
 
 all: netlists rtl
 
@@ -31,6 +31,10 @@ caps:
 
 tone: all
 	signoff sim signoff/spodix.toml tone_1k --corner typical
+
+# CPU seconds a clock period on the 20-period slice, against commit 18d141a or REFERENCE
+speed: all
+	tclsh scripts/speed.tcl $(REFERENCE)
 
 unit:
 	tclsh tests/run.tcl

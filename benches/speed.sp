@@ -1,0 +1,15 @@
+Spodix 20-period slice of the 1 kHz tone
+
+.param period=26.4620u fin=1000 amplitude=0.2
+.param t_release={2.25*period} tstop={20*period}
+.include harness.spice
+
+.save v(out)
+.tran 1u {tstop}
+
+.control
+run
+rusage
+quit
+.endc
+.end
