@@ -143,15 +143,21 @@ proc measure::mean {values} {
     expr {$sum / [llength $values]}
 }
 
-# Output read at the falling edges of clk; columns out clk vcm done rst_n ...
+# Instants at which the output is read: lead seconds before each falling mid-supply
+# crossing of the sampling clock (the ADC's clock in the benches; columns out clk vcm
+# done rst_n ...). The benches' ADC clock has 2 ns edges, so its switch's gates begin to
+# move 1 ns before the crossing, and their kick on out (up to 17 mV in the trim bench)
+# would otherwise enter the reading. Also returns the period and the clock's high level.
+namespace eval measure { variable lead 2e-9 }
 proc measure::edges {times clk} {
+    variable lead
     set high [tcl::mathfunc::max {*}$clk]
     set low [tcl::mathfunc::min {*}$clk]
     if {$high - $low < 0.5} { error "clk does not toggle (swing [expr {$high - $low}] V)" }
-    set falling [crossings $times $clk [expr {($high + $low) / 2}] fall]
+    set falling [crossings $times $clk [expr {($high + $low) / 2.0}] fall]
     if {[llength $falling] < 3} { error "clk has fewer than three falling edges" }
     set period [expr {([lindex $falling end] - [lindex $falling 0]) / ([llength $falling] - 1)}]
-    list $falling $period $high
+    list [lmap t $falling {expr {$t - $lead}}] $period $high
 }
 
 proc measure::first_rise {times values level what} {

@@ -31,6 +31,11 @@ cases::tone $path 1000.0 0.5 0.002
 set figures [measure::tone_figures $path 1000.0 0.2 2.5e-3]
 check "tone gain of one half" {abs([dict get $figures gain_db] + 6.0206) < 0.01}
 check "tone offset" {abs([dict get $figures offset_mv] - 2.0) < 0.01}
+cases::tone $path 1000.0 0.5 0.002 6e-4 160 0.02
+set figures [measure::tone_figures $path 1000.0 0.2 2.5e-3]
+check "tone read before the ADC clock's edge moves out" {abs([dict get $figures offset_mv] - 2.0) < 0.01 && abs([dict get $figures gain_db] + 6.0206) < 0.01}
+set times {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6}
+check "reading 2 ns before each falling crossing" {[lindex [measure::edges $times {0 1 0 1 0 1 0 1}] 0] eq [list [expr {1.5e-6 - 2e-9}] [expr {3.5e-6 - 2e-9}] [expr {5.5e-6 - 2e-9}]]}
 cases::tone $path 4000.0 0.014 0.0
 set figures [measure::tone_figures $path 4000.0 0.2 2.5e-3]
 check "tone gain at 4 kHz" {abs([dict get $figures gain_db] - 20 * log10(0.014)) < 0.05}

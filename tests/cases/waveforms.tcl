@@ -52,11 +52,22 @@ proc cases::step {times at vdd} {
     lmap t $times {expr {$t >= $at ? $vdd : 0.0}}
 }
 
-# Tone run: out = vcm + gain * amplitude * sin(2 pi f t) + offset
-proc cases::tone {path frequency gain offset {done_at 6e-4} {periods 160}} {
-    lassign [clock_times $periods 1.2 [list $done_at 5e-5]] times clk
+# Tone run: out = vcm + gain * amplitude * sin(2 pi f t) + offset, plus kick volts from
+# 1.5 ns before each falling clock edge ends, as the ADC switch's gates couple into out there
+proc cases::tone {path frequency gain offset {done_at 6e-4} {periods 160} {kick 0.0}} {
+    variable period
+    set steps [list $done_at 5e-5]
+    if {$kick != 0.0} {
+        for {set k 1} {$k <= $periods} {incr k} { lappend steps [expr {$k * $period - 1.5e-9}] }
+    }
+    lassign [clock_times $periods 1.2 $steps] times clk
     set w [expr {2 * acos(-1.0) * $frequency}]
-    set out [lmap t $times {expr {0.6 + $offset + $gain * 0.2 * sin($w * $t)}}]
+    set out {}
+    foreach t $times {
+        set phase [expr {fmod($t, $period)}]
+        set on_edge [expr {$phase < 1e-12 || $phase > $period - 1.5e-9 - 1e-12}]
+        lappend out [expr {0.6 + $offset + $gain * 0.2 * sin($w * $t) + ($on_edge ? $kick : 0.0)}]
+    }
     set vcm [lmap t $times {expr {0.6}}]
     write $path $times [list $out $clk $vcm [step $times $done_at 1.2] [step $times 5e-5 1.2]]
 }
