@@ -15,7 +15,12 @@ Spodix start-up trim
 .save v(out) v(clk_adc) v(vcm) v(done) v(rst_n)
 + v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-.tran 1u {tstop}
+
+* Cap the step at 100 ns
+* An OTA under trim ramps open loop into a supply rail. A longer step across that
+* corner lets the Newton iterates run far past the supplies until the PSP model
+* returns NaN, and ngspice starts every shorter retry from that NaN.
+.tran 1u {tstop} 0 0.1u
 
 .control
 run
