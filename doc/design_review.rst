@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A capacitor set that met every first rule had det(I + A) = 0.004 and lost more than 20 dB at 1 kHz with a 5 MHz OTA.
      - Serious
      - Acceptance rules on det(I + A), the slowest phase-1 mode, a finite-gain screen and the offset per fC, all printed by the ladder fit.
-     - ``tclsh scripts/ladder_fit.tcl``: det(I + A) = 1.000, slowest mode 0.101, screen 1 kHz within 0.077 dB and 4 kHz at most -36.78 dB. Transistor gain rows in the signoff run of commit f166521: 1 kHz at -2.32 dB (typical, missed) and -3.35 dB (fast_hot), 4 kHz at -35.38 dB (typical) and -36.36 dB (slow_cold); the other two runs stopped in ngspice.
+     - ``tclsh scripts/ladder_fit.tcl``: det(I + A) = 1.000, slowest mode 0.101, screen 1 kHz within 0.077 dB and 4 kHz at most -36.78 dB. Transistor gain rows in the .ci/run of commit d962ca7 on a clean clone: 1 kHz at -3.10 dB (typical), -2.98 dB (slow_cold) and -4.08 dB (fast_hot, missed and listed), 4 kHz at -36.96, -37.02 and -36.99 dB. The first filter gave -2.32 dB at typical in the signoff run of commit f166521, which R11 traced to the clock edges.
    * - R2
      - With 66 dB OTAs an ill-conditioned set lost 1.41 dB at 1 kHz.
      - Serious
@@ -26,32 +26,32 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - Charge left on a virtual ground reaches the output through the DC gains, and the trim cannot see it.
      - Serious
      - Cf3 of 4 units, balanced transmission gates with half-size dummies, offset per fC printed by the fit (0, 0 and 6.67 mV at VG1 to VG3).
-     - trim over 10 mismatch samples a corner in the signoff run of commit f166521: -6.2 to -3.2 mV (typical), -4.4 to -2.8 mV (slow_cold, 5 runs), -8.1 to -2.7 mV (fast_hot), all read inside the ringing after done. trim with mismatch off (`signoff sim`, --samples 0, release at 14.25 periods): -6.70 mV (typical), -3.70 mV (slow_cold), -8.17 mV (fast_hot), codes at 31 to 34.
+     - trim over 10 mismatch samples a corner in the .ci/run of commit d962ca7 on a clean clone, settled values: 0.16 to 2.20 mV (typical), 0.22 to 1.52 mV (slow_cold), -0.33 to 2.09 mV (fast_hot). The mismatch-off figures are under R14.
    * - R4
      - 20 kOhm switches inside an OTA loop took the phase-2 margin to 51 to 56 degrees.
      - Serious
      - Switches inside a loop measure 6.3 kOhm at vcm at slow_cold.
-     - loop at every corner in the signoff run of commit f166521: 92.4 to 98.9 degrees over all OTAs, phases and corners.
+     - loop at every corner in the .ci/run of commit d962ca7 on a clean clone: 92.4 to 98.9 degrees over all OTAs, phases and corners, on the schematic. The specification asks for it on the extracted layout, which is listed.
    * - R5
      - The worst case is OTA3 in phase 1 with the 2 pF ADC load, where an OTA sized for phase 2 reached 26 degrees.
      - Serious
      - The OTA is sized for OTA3 in phase 1 with the ADC load.
-     - loop, OTA3 in phase 1 with the ADC capacitor: 92.9 (typical), 93.6 (slow_cold) and 92.4 degrees (fast_hot).
+     - loop, OTA3 in phase 1 with the ADC capacitor (the .ci/run of commit d962ca7 on a clean clone): 92.9 (typical), 93.6 (slow_cold) and 92.4 degrees (fast_hot).
    * - R6
      - The first bench split would have taken about 85 minutes of CI.
      - Serious
      - The CPU time a period was measured and the benches rescaled.
-     - 10.5 s a clock period for tone_1k at typical in the signoff run of commit f166521, with 8 runs sharing 8 cores. That run took 71 minutes (52 for the rows, 19 for the fault), over the 60-minute bound, and the overrun stands in signoff/pending. .ci/run on a clean clone took 67 minutes.
+     - The CPU time a period, the table of each bench's runs and CPU time, and CI's wall time are in the design notes. .ci/run on a clean clone of commit d962ca7 took 38.6 minutes and 13,381 s of CPU time, within the 60-minute bound but over the 30-minute aim and the 10,000 s budget, both listed.
    * - R7
      - Stale plate charge after the last decision disturbed the output for 22 to 66 periods.
      - Serious
      - The search ends with one full period of all OTAs in reset while both phases run.
-     - trim prints the output 1 period after done (3.5 to 6.5 mV at typical) and the offset 16 to 20 and 21 to 25 periods after done. The windows differ by about 5 mV, because the slowest pole pair still rings, so the 0.1 mV agreement is not met.
+     - trim prints the output 1 period after done (-1.45 to 1.64 mV over the 30 runs of the .ci/run of commit d962ca7 on a clean clone) and the settled offset fitted from periods 2 to 17 and 6 to 17 after done. The two windows agree within 0.081 mV in every run, inside the 0.1 mV asked for.
    * - R8
      - The DAC step and the trim ramp change with gm over the corners.
      - Minor
      - The DAC covers +17 to -15.6 mV with 0.52 to 0.55 mV steps.
-     - trim codes over the samples of the signoff run of commit f166521: 22 to 40 for all three OTAs, all inside the 0 to 63 range.
+     - trim codes over the 30 runs of the .ci/run of commit d962ca7 on a clean clone: 26 to 46 over the three OTAs inside the 0 to 63 range.
    * - R9
      - An unfiltered input aliases a tone at the clock rate less 1 kHz to 1 kHz, and a 400 mV tone at 10 kHz can clip an internal node.
      - Minor
@@ -61,11 +61,56 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The untrimmed offset was read with the filter stopped, which left out injection.
      - Minor
      - The filter runs with mid-scale codes while reset is held.
-     - trim reads offset_before_mv and offset_mv with the filter running: -1.1 to 11.0 mV untrimmed at typical, 56 to 66 mV at fast_hot.
+     - trim reads offset_before_mv and offset_mv with the filter running. Untrimmed over the 30 runs of the .ci/run of commit d962ca7 on a clean clone: -2.05 to 8.72 mV.
    * - ADC timing
      - No pin told the ADC when the output is valid. If phase 1 were the low half of clk, a user sampling at the falling edge of clk would read vcm plus offset.
      - Serious
      - Phase 1 is the high half of clk, and the output is read at the falling edge of clk (README, Operation).
-     - Every transient bench switches the ADC capacitor and takes its samples from the clk pin, so a swapped phase would show in gain_1k_typical (tone_1k, tone_4k and trim in the signoff run of commit f166521). A discharged ADC capacitor at the rising edge of clk first disturbed the reset of OTA3, which the output switch now prevents (see the design notes).
+     - Every transient bench switches the ADC capacitor from a copy of clk delayed by 10 ns and reads out 2 ns before that clock falls, so a swapped phase would show in gain_1k_typical (tone_1k, tone_4k and trim in the .ci/run of commit d962ca7 on a clean clone). A discharged ADC capacitor at the rising edge of clk first disturbed the reset of OTA3, which the output switch now prevents (see the design notes).
+   * - R11
+     - With ideal phases the first filter gave -3.08 dB at 1 kHz and +0.9 mV at y3. With the first clock generator it gave -2.51 dB and -11.4 mV and rang at abs(z) = 0.951, because the input switches' kick moved the OTA outputs while the plates still sampled them.
+     - Serious
+     - An advanced phase opens the five plate switches and the out switch, the input-branch switches open one advance later, and phase 2 follows one gap after them. Each phase and its complement come from one node through matched drivers.
+     - clkgen at every corner (the .ci/run of commit d962ca7 on a clean clone): advance 3.54 to 4.93 ns, complement skew -68 to +39 ps. tone_1k at -3.10 dB (typical, met) and -2.98 dB (slow_cold), -4.08 dB at fast_hot (missed, listed with its likely cause). tone_4k at -36.96 to -37.02 dB at the three corners.
+   * - R12
+     - 6.2 s of CPU a clock period at reltol 1e-3, mostly in the clock generator's slow ramps, and 7 of 37 runs stopped with 'timestep too small'.
+     - Serious
+     - The clock generator uses gate delays only, the comparator strobes only during the search, every bench runs at reltol 1e-3 without breakpoint sources, and the trim bench caps its step at 100 ns, because a longer step across an OTA's rail sends the PSP iterates to NaN (see the design notes).
+     - ``make speed``: 4.49 s a period against 8.97 s at commit 18d141a, a ratio of 0.50 against the aim of 0.25, listed. No run stopped in the .ci/run of commit d962ca7 on a clean clone. The table of each bench's periods, runs and CPU time is in the design notes.
+   * - R13
+     - The untrimmed offset was read during the power-up transient, and the trimmed one inside the ringing 16 to 20 periods after done.
+     - Serious
+     - Each window is fitted with a constant and the decaying modes at the prototype's poles, and the constant is reported. The output is read 2 ns before the ADC clock's falling crossing, because the ADC switch's kick moved the reading by 0.3 to 3 mV.
+     - Unit tests of the fit (a ring with a known level, both signs, a factor of 2, short and garbled records) and of the reading instant. R7's windows agree within 0.081 mV in every trim run of the .ci/run of commit d962ca7 on a clean clone.
+   * - R14
+     - With codes of 32 to 34 the settled output sat at -10.3 mV (typical) and -14.0 mV (fast_hot), which looked like charge on VG3 that the open-loop search cannot see.
+     - Serious
+     - None needed after R11 and R13. With mismatch off the settled trimmed offset is below 1.5 mV at every corner, so OTA3's reset switch and Cf3 were left as they are.
+     - trim with mismatch off (``signoff sim`` with --samples 0, commit 3b1cd96, read 2 ns before the ADC clock's crossing): 0.20 mV (typical), 0.31 mV (slow_cold), -0.22 mV (fast_hot).
+   * - R15
+     - A release of rst_n that met recovery for step but not for run ran the search with run high and ended at code 0 with done asserted.
+     - Minor
+     - Two flops synchronise the release.
+     - The sequencer testbench (``tclsh tests/run.tcl``) releases rst_n 0.1 ns before and after a rising edge and reaches done with the expected codes, and refuses a planted one-flop synchroniser.
+   * - R16
+     - The comparator strobed every period while the filter ran and kicked vcm by about 25 mV.
+     - Minor
+     - The strobe is held high while run is high.
+     - clkgen prints the strobe held high while running and toggling in the search. In tone_1k at typical vcm still moves by -16 to +15 mV at the phase edges, from the switches on vcm.
+   * - R17
+     - signoff/pending quoted a 60-minute CI bound, the README marked phase margin met, and the crossings were neither run nor listed.
+     - Minor
+     - signoff/pending gives the 30-minute aim, the README says phase margin is met on the schematic, and the crossings stand in signoff/pending.
+     - signoff/pending and the README.
+   * - R18
+     - The bench's ADC switch opened one gate after the falling clk edge, before the plate and out switches, so its charge reached y3 while f33 still sampled.
+     - Serious
+     - The out switch opens on the advanced phase, the benches delay the ADC clock by 10 ns, and the README asks for at least 2 ns.
+     - clkgen: the advanced phase crosses mid-supply 0.53 to 1.24 ns after the falling clk edge. tone_1k and tone_4k as for R11.
+   * - R19
+     - The plan's 50 to 200 ns gap forced slow ramps on a starved device and a MIM capacitor.
+     - Serious
+     - Gaps of about 10 ns from gate delays, and run, ramp and sel launched on the falling edge and retimed by latches that are transparent in phase 2.
+     - clkgen at every corner (the .ci/run of commit d962ca7 on a clean clone): gaps of 9.48 to 11.16 ns, and a run change in the middle of phase 1 reaching OTA2's reset 14.6 to 18.2 ns after the next falling clk edge. The trim bench's output 1 period after done is printed as out_after_done_mv.
 
 The parts of R1 and R2 that belong to the model (sweeps of OTA gain, gain-bandwidth and mismatch for the chosen set) are not yet run, because the model is not built yet.

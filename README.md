@@ -9,8 +9,8 @@ Spodix is a self-trimming third-order Butterworth low-pass switched-capacitor fi
         +---------+  +------------------------------------+
         | clkgen  |<-| spodix_trim (SystemVerilog)        |
         +---------+  +------------------------------------+
-          | p1 p2 r s strobe    ^ cmp     | codes, run, ramp, sel
-          v                     |         v
+          | pa p1 p2 r s strobe ^ cmp   | codes, run, ramp, sel
+          v                     |       v
 in --10k-->[ OTA1 ]--->[ OTA2 ]--->[ OTA3 ]---> out ---> ADC (2 pF)
            ^  ^  |      ^  ^ |      ^  ^ |
            |  |  +------+  | +------+  | |      mux -> comparator
@@ -20,9 +20,11 @@ bias <- ibias (1 uA)
 
 ## Operation
 
-Phase 1 is the high half of clk. The output is valid at the end of phase 1, so the ADC samples at the falling edge of clk, and its sampling capacitor may be connected for the whole time clk is high. In phase 2 (clk low) every OTA is reset, and the out pin is disconnected from OTA3 and left open, so an ADC capacitor that is discharged in phase 2 never disturbs the reset. A non-overlap gap of about 100 ns follows each clk edge before the next phase starts.
+Phase 1 is the high half of clk. The output is valid at the end of phase 1, so the ADC samples at the falling edge of clk, and its sampling capacitor may be connected for the whole time clk is high. In phase 2 (clk low) every OTA is reset, and the out pin is disconnected from OTA3 and left open, so an ADC capacitor that is discharged in phase 2 never disturbs the reset.
 
-While rst_n is low the filter runs with every trim code at mid-scale. After rst_n rises, run falls and each OTA in turn is reset, then ramped open loop with its virtual ground shorted to vcm, and the comparator reads its output at the end of phase 1. Six decisions per OTA and one settling period per OTA are followed by one full period with all OTAs in reset. Then run rises and done is asserted, 22 clock periods after reset release. The filter inverts, with a DC gain of -1 about vcm.
+The end of phase 1 is ordered. The switches that connect OTA outputs to floating plates and the out switch open first, on an advanced phase about 0.5 to 1.2 ns after the falling clk edge. The input-branch switches open 3.5 to 4.9 ns later, and phase 2 starts one non-overlap gap of about 10 ns after them. The ADC must open its own sampling switch after the out switch, so you should place the ADC's sampling edge at least 2 ns after the falling clk edge (the benches use 10 ns). An earlier sampling edge leaves the ADC switch's charge on the plate that samples OTA3.
+
+While rst_n is low the filter runs with every trim code at mid-scale. After rst_n rises and has passed two synchronising flops, run falls and each OTA in turn is reset, then ramped open loop with its virtual ground shorted to vcm, and the comparator reads its output at the end of phase 1. Six decisions per OTA and one settling period per OTA are followed by one full period with all OTAs in reset. Then run rises and done is asserted, 24.25 clock periods after reset release. run, ramp and sel change only in phase 2, and the comparator is strobed only during the search. The filter inverts, with a DC gain of -1 about vcm.
 
 ### Ports
 
@@ -39,23 +41,21 @@ While rst_n is low the filter runs with every trim code at mid-scale. After rst_
 
 ## Results
 
-All figures below come from the schematic (transistors with estimated wire loads), with the trim logic in d_cosim, as printed by `signoff run signoff/spodix.toml`. No block has been drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
-
-The figures come from the signoff run of commit f166521 on 2026-12-23 (`signoff run signoff/spodix.toml`, 8 cores, 71 minutes), and .ci/run on a clean clone of commit c6b81f0 gave the same figures (SIGNOFF OPEN, 67 minutes).
+All figures below come from the schematic (transistors with estimated wire loads), with the trim logic in d_cosim, as printed by `signoff run signoff/spodix.toml` in the .ci/run of commit d962ca7 on a clean clone. No block has been drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | -3.5 to -2.5 dB | -2.32 dB | not measured (simulator stop) | -3.35 dB | missed |
-| Gain at 4 kHz | -33 dB or less | -35.38 dB | -36.36 dB | not measured (simulator stop) | open |
-| Trimmed offset, 10 samples a corner | -3 to 3 mV | -6.2 to -3.2 mV | -4.4 to -2.8 mV (5 runs) | -8.1 to -2.7 mV | missed |
-| Untrimmed offset (stretch) | none | -1.1 to 11.0 mV | -4.4 to 2.2 mV (5 runs) | 56 to 66 mV | printed |
-| Trim time | 100 periods or less | 22.25 | 22.25 (5 runs) | 22.25 | open at slow_cold |
-| Phase margin, each OTA and phase | 55 degrees or more | 92.9 to 98.9 deg | 93.1 to 97.4 deg | 92.4 to 98.7 deg | met |
+| Gain at 1 kHz | -3.5 to -2.5 dB | -3.10 dB | -2.98 dB | -4.08 dB | missed at fast_hot |
+| Gain at 4 kHz | -33 dB or less | -36.96 dB | -37.02 dB | -36.99 dB | met |
+| Trimmed offset, 10 samples a corner | -3 to 3 mV | 0.16 to 2.20 mV | 0.22 to 1.52 mV | -0.33 to 2.09 mV | met |
+| Untrimmed offset (stretch) | none | -1.43 to 7.83 mV | -1.41 to 7.28 mV | -2.05 to 8.72 mV | printed |
+| Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | met |
+| Phase margin, each OTA and phase | 55 degrees or more | 92.9 to 98.9 deg | 93.1 to 97.4 deg | 92.4 to 98.7 deg | met on the schematic |
 | Supply current | 70 uA or less | 32.7 uA | | | met |
+| Clock gap (own row) | 5 to 20 ns | 9.91 to 9.97 ns | 10.98 to 11.16 ns | 9.48 to 9.59 ns | met |
+| Clock advance (own row) | 1 ns or more | 3.97 ns | 4.93 ns | 3.54 ns | met |
 
-The lowest phase margin is OTA3 in phase 1 with the 2 pF ADC load at every corner. Five of the ten slow_cold trim runs, the slow_cold 1 kHz tone and the fast_hot 4 kHz tone stop in ngspice with 'timestep too small', so their rows are not measured there. The trimmed offset is read 16 to 20 periods after done, while the output still rings with the slowest pole pair, so it is not the settled value.
-
-Rows that are not met or not built yet are listed, with their reasons, in signoff/pending.
+The lowest phase margin is OTA3 in phase 1 with the 2 pF ADC load at every corner. The specification asks for phase margin on the extracted layout, so that row is not closed until the OTA core is drawn. The 1 kHz gain at fast_hot is 0.58 dB low, most likely from the open plate switches' subthreshold conduction at ff and 85 C (see the design notes, Filter response). Rows that are not met or not built yet are listed, with their reasons, in signoff/pending.
 
 ## Set-up
 
@@ -66,7 +66,7 @@ make tone    # build, then the 1 kHz tone at the typical corner; prints gain_db
 make test    # build, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` alone builds the xschem netlists and the Icarus image. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. CI runs .ci/run, which installs make, tcl and rsync if they are missing and then calls `make test`.
+`make` alone builds the xschem netlists and the Icarus image. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. `make speed` times a 20-period slice of tone_1k at typical against commit 18d141a (or REFERENCE=commit) and prints both CPU times a period. CI runs .ci/run, which installs make, tcl, rsync and patch if they are missing and then calls `make test`.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Spodix design notes
 
-Each entry is a failure met while building the first transistor filter, with its cause and the fix that was made. Figures name the run that gave them and come from the schematic unless they say otherwise. The figures of the OTA, switch, clock and comparator sections come from block benches of each cell alone, run while the cells were sized. Those decks did not follow the sign-off conventions and are not kept, so those figures cannot be rerun from the project yet.
+Each entry is a failure met while building the transistor filter, with its cause and the fix that was made. Figures name the run that gave them and come from the schematic unless they say otherwise. The figures of the OTA, switch, clock and comparator sections come from block benches of each cell alone, run while the cells were sized. Those decks did not follow the sign-off conventions and are not kept, so those figures cannot be rerun from the project yet.
 
 ## OTA
 
@@ -14,7 +14,13 @@ Each entry is a failure met while building the first transistor filter, with its
 
 **Transmission gate of 110 kOhm at slow_cold.** The first gate left its resistance at vcm far above the 8 kOhm budget for switches inside an OTA loop. The gate is now a 2/0.3 um NMOS beside a 6/0.2 um PMOS with half-size dummies on the virtual-ground side. It measures 6.3 kOhm at vcm at slow_cold and 1.5 kOhm at typical, and its injected charge is -0.005 to +0.05 fC.
 
-**Non-overlap gap of 20 ns.** The first clock generator made its gap from gate delays alone, which gave 20 ns against the 50 to 200 ns of the timing plan. A starved pull-down discharging a 300 fF MIM capacitor now sets each gap, which is 94 to 112 ns over the corners.
+**Non-overlap gap of 20 ns.** The first clock generator made its gap from gate delays alone, which gave 20 ns against the 50 to 200 ns of the first timing plan. A starved pull-down discharging a 300 fF MIM capacitor then set each gap, at 94 to 112 ns over the corners. That ramp was later found to cost most of the CPU time of every run, and the gap only has to cover skew and edge times, so the present generator (below) is back to gate delays.
+
+**Input switches opened while the plates still sampled.** In the first clock generator every phase-1 switch opened on one phase, whose edge fell in 0.54 ns. The input switches' charge kick then moved the OTA outputs while the floating plates that sample them were still connected, which put a term in in(n-1) into each OTA's charge equation. The filter rang at |z| = 0.951 and gave -2.32 dB at 1 kHz. The generator now has an advanced phase pa for the five plate switches and the out switch, and the input-branch switches open on p1 about 4 ns later. Phase 2 (the vcm switches and the resets) starts one gap after p1. Each gap and the advance come from one long-channel inverter (12 um and 6 um) followed by a sharp one, so no node ramps for more than about 10 ns. Each phase and its complement come from one node, through a 0.2/0.4 um inverter on one side and an always-on pass gate on the other, so their edges match. The clkgen bench (`signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot`, schematic, commit 3b1cd96) gives gaps of 9.48 to 11.16 ns, an advance of 3.54 to 4.93 ns and complement skews of -68 to +39 ps at the three corners. A skew of up to 245 ps appeared there at first, but that was the time step, and the bench now runs at reltol = 1e-5.
+
+**Controls moved inside phase 1.** The trim logic's outputs move a few to 20 ns after the clk edge that launched them, which with gaps of 10 ns lands inside phase 1. run, ramp and sel now leave the logic on the falling edge, and the clock generator passes run and ramp through static latches that are transparent while p2 is high, so a reset or short switch changes only in phase 2. The clkgen bench drops run in the middle of a phase 1 and sees OTA2's reset follow 14.6 to 18.2 ns after the next falling clk edge.
+
+**Comparator strobed every period.** The comparator decided at every falling edge while the filter ran and kicked vcm by about 25 mV. The strobe is now held high while run is high, so the latch keeps one static decision with its input parked on vss, and it strobes only in the search.
 
 ## Comparator
 
@@ -44,23 +50,35 @@ Each entry is a failure met while building the first transistor filter, with its
 
 ## Filter response
 
-**Gain at 1 kHz of -2.32 dB at typical.** The first full run of tone_1k (signoff run, typical) fitted -2.32 dB against the -3.01 dB of the ideal set and the -3.5 to -2.5 dB of the specification, and tone_4k gave -35.38 dB against an ideal -37.06 dB. The fit residual was 0.85 mV rms on a 145 mV tone, so the start-up transient explains at most a few hundredths of a dB. The ringing after done in the trim runs puts the complex pole pair at |z| = 0.95 and 850 Hz, where the prototype has 0.920 and 866 Hz, so the transistor filter is less damped than the ideal set. The ladder fit's screen (66 dB OTAs, 5 MHz, 0.2% mismatch) moves the 1 kHz gain by 0.077 dB at most, so finite gain and bandwidth do not explain it, and the cause lies in what that model leaves out. The candidates not yet tested are signal-dependent charge from the differentiating-branch switches onto the floating plates, which acts like a small direct self-loop, and charge sharing at the plates in the non-overlap gaps. The row stands in signoff/pending with this figure.
+**Gain at 1 kHz of -2.32 dB at typical.** The first full run of tone_1k (signoff run of commit f166521, typical) fitted -2.32 dB against the -3.01 dB of the ideal set and the -3.5 to -2.5 dB of the specification, and tone_4k gave -35.38 dB against an ideal -37.06 dB. The ringing after done put the complex pole pair at |z| = 0.95 instead of 0.920, and the ladder fit's screen of finite gain, bandwidth and mismatch moved the 1 kHz gain by 0.077 dB at most. The cause was the edge order at the end of phase 1 (see Switches and clocks). With the advanced phase and the ADC clock delayed by 10 ns, `signoff sim` of commit 3b1cd96 gives -3.10 dB at typical and -2.98 dB at slow_cold at 1 kHz, and -36.96, -37.02 and -36.99 dB at 4 kHz (typical, slow_cold, fast_hot), with the output read as described under Trim and offset.
+
+**Gain at 1 kHz of -4.08 dB at fast_hot.** The same runs give -4.08 dB at fast_hot, 0.58 dB below the limit, while the 4 kHz gain there is within 0.07 dB of the ideal set, so the loss sits at the passband edge. It is not the clock generator, because a copy of the ladder driven by ideal pulse phases gave -4.04 dB at fast_hot. The ff devices at 27 C gave -3.64 dB and the tt devices at 85 C gave -3.25 dB in 125-period copies of tone_1k, so the process and the temperature both add to it. Each differentiating branch keeps y(n-1) on its floating plate through phase 2, while the plate's open switch sees the signal across it, because the OTA output sits at its reset level. A DC sweep of the transmission gate alone (open, both sides near mid-supply, not kept as a bench) gave an off conductance of 0.59 nS at fast_hot against 0.066 nS at typical, on top of about 80 pA of junction leakage that does not depend on the signal. On a plate of a few hundred fF that loses about 1% of the stored value in each phase 2 at fast_hot and a tenth of that at typical, which damps the pole pair as a lossy integrator would. This is the likely cause, and longer switch devices on the five plate switches would cut it, but it has not been tried yet, and the row stands in signoff/pending.
 
 ## Trim and offset
 
-**Trimmed offset read inside the ringing of the slowest poles.** After done the output rings with the filter's slowest pole pair. A second-order fit to the output samples after done, in nominal trim runs (mismatch off, `signoff sim` with --samples 0, release at 14.25 periods) at each corner, put that pair at |z| = 0.95 and 850 Hz, and the value the output settles to at -10.3 mV (typical), -14.0 mV (fast_hot) and -4.2 mV (slow_cold). The codes found were 32, 32 and 33 at typical, so the trim itself worked and the settled offset is charge left on the virtual grounds, which the trim cannot see. The bench reads the offset 16 to 20 periods after done, where the ringing has decayed only to about 0.95^16 = 44%, because 30 trim runs of the 48-period plan do not fit the CI time. The row stands as unmet in signoff/pending. The fix needs less injected charge at VG3 (6.67 mV of output offset per fC) and a bench that reads the settled value.
+**Offsets read inside the ringing of the slowest poles.** The first trim bench averaged the output over a few periods while the filter still rang from power-up or from the search, so neither offset was a settled value. Each window is now fitted with a constant and the decaying modes at the prototype's poles, and the constant is reported with its standard error. A fit whose residual or standard error exceeds the window's tolerance fails the run.
+
+**Output read on the ADC clock's edge.** The benches read out at the falling mid-supply crossing of the ADC clock. That clock has 2 ns edges, so the ADC switch's gates start to move 1 ns before the crossing, and their kick lifts out by up to 17 mV within 0.3 ns (an 18-period copy of the trim run at typical, mismatch sample 6, schematic). Interpolation between time points then placed each reading somewhere on that slope, so every sample carried 0.3 to 3 mV of error that changed from period to period and with the time step. This made the trimmed offset look like 4.0 mV at typical with mismatch off, and at fast_hot the fitted windows were refused with standard errors of 0.6 to 1.2 mV. The output is now read 2 ns before the crossing, where it is flat. On the same waveforms of commit 3b1cd96 the settled offset with mismatch off is then 0.20 mV (typical), 0.31 mV (slow_cold) and -0.22 mV (fast_hot), the standard errors fall to 0.15 mV or less, and the two windows after done agree within 0.081 mV over the 30 runs with mismatch in CI. The earlier reading that charge on VG3 set an offset of 4 to 14 mV came from this error together with the first clock generator. With mismatch off, no corner is now above 1.5 mV, so OTA3's reset switch and Cf3 were left as they are.
 
 ## Simulation
 
-**Transients stopped with 'timestep too small'.** The whole filter stopped at random clock periods with 'Timestep too small ... trouble with node vcm' or 'cause unrecorded', at every corner. Bisection on decks without the trim logic showed that ideal clock sources let 100 periods run at typical, while the transistor clock generator stopped the run within a few periods. The stops fell at the end of a non-overlap gap, which no source edge marks, and at the moment an OTA under trim ramps into its supply rail, each time after a long step. Raising itl4 to 100, cshunt, gmin, vntol, abstol, a 20 ns or 100 ns step limit and trapezoidal integration did not cure it. Two changes helped, in the runs below:
+**Transients stopped with 'timestep too small'.** The first filter stopped at random clock periods with 'Timestep too small ... trouble with node vcm' or 'cause unrecorded', mostly at the end of a non-overlap gap of the first clock generator, after long steps. Breakpoint sources every 10 ns from 40 to 150 ns after each clk edge and reltol = 1e-4 made the stops rarer (7 of 37 runs in the signoff run of commit f166521). The present clock generator has no slow ramp, and the tone benches run through at reltol = 1e-3 without the breakpoint sources. The trim bench still stops. In `signoff sim` of commit 3b1cd96 at reltol = 1e-3, 5 of 10 runs at typical, 3 of 10 at fast_hot and 6 of the 7 slow_cold runs that ended stopped, each while an OTA under trim ramped into its supply rail early in phase 1 or at the comparator's strobe. The stop is deterministic for one run, and a copy of one such run stopped at the same point with itl4 = 100, rshunt = 1e12, chgtol = 1e-16, gmin = 1e-10, abstol = 1e-10 or xmu = 0.4. A 0.5 us step limit (6 of 10 runs at slow_cold), reltol = 1e-4 (3 stops among 7 slow_cold runs when the trial was ended) and vntol = 1e-5 (5 stops among 13 runs over three corners) did not cure it either. The cause was found on a reduced deck (OTA1 with its bias, capacitors and one switch, without the comparator, the clock generator or the logic), which stops the same way, by trapping the first invalid floating-point operation under a debugger. In the long step that carries the OTA output into its rail, the Newton iterates run away (y1 at 2.4 V after the second iteration, the trim DAC's nodes near -4e8 V later), the PSP model then takes the square root of a negative number and returns NaN, and ngspice starts every shorter retry from that last iterate, so no step size converges. The node named in the message is only the first one not held by a source. The trim bench now caps its step at 100 ns. With the cap, all 30 trim runs of the .ci/run of commit d962ca7 ran to their end, at about 1.25 times the CPU time a period of the uncapped runs. A 0.25 us cap still stopped in one of the reduced cases. The tone benches keep the 1 us limit. Their trim passes the same hazard, but every tone run so far has run through.
 
-- The harness places breakpoints every 10 ns from 40 to 150 ns after each clk edge with three sources that drive only their own resistors, so ngspice takes short steps where the gaps end.
-- Every run uses Gear integration with reltol = 1e-4 (trtol 3 for the XSPICE parts).
+**Time reversal in the Icarus shim.** With 1 ps ticks in the d_cosim wrapper, ngspice's step rejection at a clock edge backed the Icarus time up by about 1 ns, which the shim reports as an error and which voids the run. The wrapper now uses 10 ns ticks, so the logic's outputs move on a 10 ns grid. They arrive a few to 20 ns after the clk edge, so run, ramp and sel are launched on the falling edge and retimed in the clock generator (see Switches and clocks).
 
-With both, 30-period slices passed at typical and a 16-period slice passed at slow_cold where reltol = 1e-3 had stopped at 11.6 periods. Tighter charge tolerance (chgtol = 1e-16) at reltol = 1e-3 passed at typical but not at slow_cold, and cost more time than reltol = 1e-4. The stops are fewer but not gone: in the signoff run of commit f166521, 7 of the 37 transient runs stopped, all at slow_cold or fast_hot: three at a rising clock edge where the trim logic changes a code, one at a falling clock edge, two at the end of a non-overlap gap and one in the transient operating point. That failure is still open, and its rows stand in signoff/pending as not measured.
+**Trapezoidal integration and looser tolerances.** In runs of tone_1k at typical made while the clock generator was repaired (output read on the ADC clock's crossing), trapezoidal integration gave -2.92 dB with a fit residual of 1.05 mV against -3.05 dB with Gear, because its undamped ringing after each switch edge is sampled into the output. reltol = 2e-3 stopped at 17.0 periods, and reltol = 1e-4 moved the gain by 0.014 dB. Every bench therefore runs Gear at reltol = 1e-3.
 
-**Time reversal in the Icarus shim.** With 1 ps ticks in the d_cosim wrapper, ngspice's step rejection at a clock edge backed the Icarus time up by about 1 ns, which the shim reports as an error and which voids the run. The wrapper now uses 10 ns ticks, so the logic's outputs move on a 10 ns grid, well inside the 100 ns gap.
+**CPU time a clock period.** The first filter took 6.2 s a period at reltol = 1e-3 and 10.8 s at 1e-4 (tone_1k at typical), most of it in the clock generator's slow ramps. `make speed` runs a 20-period slice of tone_1k at typical in the current tree and then at commit 18d141a, one after the other, each on one core while other runs loaded the machine. On the clock generator of commit 1c5cc14 it gave 4.49 s a period against 8.97 s, a ratio of 0.50, where the aim was a quarter. The clock generator's 156 devices still take about half of the device evaluations, and relaxing abstol and vntol saved only 3%. The ratio stands in signoff/pending. The benches' periods, runs and CPU time in CI are:
 
-**CPU time a clock period.** A 30-period slice of tone_1k at typical, with reltol = 1e-3 and the breakpoint sources, took 188 s of analysis time (6.3 s a period) with seven other runs on the 8 cores. With the reltol = 1e-4 that every run now uses, tone_1k at typical took 1316 s for its 125 periods (10.5 s a period) and a trim run 648 s for 60 periods (10.8 s a period), both in the signoff run of commit f166521 with 8 runs sharing the 8 cores. The plan assumed 1 s a period. The benches were rescaled from these figures: tone runs of 125 periods (fit from 2 ms after done) and trim runs of 60 periods (release at 11.25 periods, offset read 16 to 20 periods after done) instead of the 130 of the plan. A clean 20-period slice alone on the machine has not been timed.
+| Bench | Clock periods a run | Runs | CPU time (s) |
+|---|---|---|---|
+| trim | 60 | 30 (10 mismatch samples at each corner) | 9271 |
+| tone_1k | 128 | 3 | 1687 |
+| tone_4k | 128 | 3 | 1620 |
+| self_loop_phase fault (tone_1k at typical) | 128 | 1 | 536 |
+| loop | AC | 3 | 160 |
+| clkgen | 2.8 | 3 | 58 |
 
-**CI time.** The signoff run of commit f166521 took 71 minutes on 8 cores: 52 minutes for the rows and then 19 minutes for the planted fault, which reruns tone_1k at typical after the rows. That is over the 60-minute bound and stands in signoff/pending. .ci/run on a clean clone of commit c6b81f0 with an empty HOME then passed (SIGNOFF OPEN, exit 0) in 4044 s, or 67 minutes: 48 for the rows and 19 for the fault.
+Each figure is the time from a run's start to its log's end, single-threaded while CI kept all 8 cores busy, so it is close to that run's CPU time. The trim runs average 309 s, or 5.2 s a period, and the tone runs 4.3 s a period.
+
+**CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores: 30 minutes for the rows, 9 minutes for the planted fault's tone run, and the build and unit tests. It used 13,381 s of CPU time (user and system, from /usr/bin/time), so it meets the 60-minute bound but not the 30-minute aim, and on 2 cores it would need about 112 minutes, over the 10,000 s that keeps it safely within 120. Both stand in signoff/pending. The first .ci/run of this state, on commit 458394a, took 40.4 minutes and 14,139 s and failed only because the pending list kept a row for the stretch row passband_deviation, which signoff does not fail when it is not measured.
