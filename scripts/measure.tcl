@@ -241,51 +241,41 @@ proc measure::least_squares {columns target} {
     list $coefficients $residual $diagonal $basis
 }
 
+# Run y[n] = drive[n] + a1 y[n-1] + ... + ap y[n-p] from the first p values of start
+proc measure::recurrence {a start drive} {
+    set order [llength $a]
+    set y [lrange $start 0 [expr {$order - 1}]]
+    for {set n $order} {$n < [llength $drive]} {incr n} {
+        set sum [lindex $drive $n]
+        set i 1
+        foreach coefficient $a {
+            set sum [expr {$sum + $coefficient * [lindex $y [expr {$n - $i}]]}]
+            incr i
+        }
+        lappend y $sum
+    }
+    return $y
+}
+
 # Free responses of x[n] = a1 x[n-1] + ... + ap x[n-p], one for each unit initial value
 proc measure::recurrence_modes {a count} {
     set order [llength $a]
+    set quiet [lrepeat $count 0.0]
     set modes {}
     for {set j 0} {$j < $order} {incr j} {
-        set x {}
-        for {set n 0} {$n < $count} {incr n} {
-            if {$n < $order} {
-                lappend x [expr {$n == $j ? 1.0 : 0.0}]
-                continue
-            }
-            set sum 0.0
-            set i 1
-            foreach coefficient $a {
-                set sum [expr {$sum + $coefficient * [lindex $x [expr {$n - $i}]]}]
-                incr i
-            }
-            lappend x $sum
-        }
-        lappend modes $x
+        lappend modes [recurrence $a [lreplace [lrepeat $order 0.0] $j $j 1.0] $quiet]
     }
     return $modes
 }
 
 # Derivatives of a free response x of the recurrence by each of a1 ... ap
+# Each derivative d_i obeys the same recurrence, driven by x[n-i], from zero initial values.
 proc measure::recurrence_derivatives {a x} {
     set order [llength $a]
-    set count [llength $x]
     set derivatives {}
     for {set i 1} {$i <= $order} {incr i} {
-        set d {}
-        for {set n 0} {$n < $count} {incr n} {
-            if {$n < $order} {
-                lappend d 0.0
-                continue
-            }
-            set sum [lindex $x [expr {$n - $i}]]
-            set k 1
-            foreach coefficient $a {
-                set sum [expr {$sum + $coefficient * [lindex $d [expr {$n - $k}]]}]
-                incr k
-            }
-            lappend d $sum
-        }
-        lappend derivatives $d
+        set drive [list {*}[lrepeat $i 0.0] {*}[lrange $x 0 end-$i]]
+        lappend derivatives [recurrence $a [lrepeat $order 0.0] $drive]
     }
     return $derivatives
 }
