@@ -5,11 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota tgate clkgen comparator bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 IMAGE := build/rtl/spodix_trim.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/ota.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl caps tone test unit signoff speed clean
+.PHONY: all netlists rtl layout picture caps tone test unit signoff speed clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +19,15 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice --tcl 'set undo_type memory' $<
+	@test -s $@
+
+# OTA core, drawn by Magic from the kit's device generators
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ota.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep -q '^wrote ' build/layout.log || (tail -20 build/layout.log; exit 1)
 	@test -s $@
 
 rtl: $(IMAGE)
