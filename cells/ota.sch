@@ -82,22 +82,6 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -700 0 0 {name=CC w=24.0e-6 l=24.0e-6 m=1 spicep
 C {lab_pin.sym} 1500 -730 0 1 {name=l45 lab=mid_p}
 C {lab_pin.sym} 1500 -670 0 1 {name=l46 lab=out}
 T {Miller capacitor 0.86 pF into the low-impedance self-cascode node: no right-half-plane zero and no nulling resistor} 1610 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -450 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 -480 0 1 {name=l47 lab=stage1}
-C {lab_pin.sym} 1500 -420 0 1 {name=l48 lab=vss}
-T {wire estimate, first-stage output} 1610 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 -330 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} 1500 -270 0 1 {name=l50 lab=vss}
-T {wire estimate, tail} 1610 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -150 0 0 {name=CP3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1500 -180 0 1 {name=l51 lab=out}
-C {lab_pin.sym} 1500 -120 0 1 {name=l52 lab=vss}
-T {wire estimate, output} 1610 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l53 lab=mid_p}
-C {lab_pin.sym} 1500 30 0 1 {name=l54 lab=vss}
-T {wire estimate, compensation node} 1610 -20 0 0 0.2 0.2 {}
 T {Trim DAC: a MOS ladder on vb sinks 0.5 uA and splits it in binary steps. A set bit steers its leg to mid_n, which lowers the output} 0 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=ML5 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l55 lab=vb}
