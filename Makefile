@@ -30,6 +30,10 @@ $(LAYOUT): layout/ota.tcl
 	@grep -q '^wrote ' build/layout.log || (tail -20 build/layout.log; exit 1)
 	@test -s $@
 
+# Layout picture for the design notes, committed
+picture: $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl < /dev/null
+
 rtl: $(IMAGE)
 
 $(IMAGE): rtl/spodix_trim.sv rtl/spodix_trim_cosim.sv

@@ -305,6 +305,7 @@ set cap_x [expr {$trunks_right + 8.0}]
 set cap_y [expr {($y_out + $y_mid) / 2.0 - 12.6}]
 box values [grid $cap_x] [grid $cap_y] [grid $cap_x] [grid $cap_y]
 magic::gencell sg13g2::cap_cmim CC w 24 l 24
+writeall force [instance list celldef CC]
 set cap_left $cap_x
 
 proc cap_feed {net y x_drop} {
