@@ -209,6 +209,7 @@ foreach {bulk devices} $layout_rows {
         if {$net ni $gates} { lappend gates $net }
     }
     set y [expr {$y + $channel_margin + [llength $gates] * $track_pitch + 0.8}]
+    puts "placing [llength $devices] devices at y = [grid $y]"
     row $y $bulk $devices
     set last [lindex $rows end]
     set y [expr {[dict get $last top] + $channel_margin + \
@@ -275,6 +276,7 @@ proc channel {stubs base direction} {
     }
 }
 
+puts "routing [llength $nets] nets"
 foreach r $rows {
     channel [dict get $r down] [expr {[dict get $r bottom] - $channel_margin}] -1
     channel [dict get $r up] [expr {[dict get $r top] + $channel_margin}] 1
