@@ -10,6 +10,39 @@ Each entry is a failure met while building the transistor filter, with its cause
 
 **Trim DAC steps were not binary.** The first DAC switched its R-2R leg currents into the first-stage output, where the output resistance of the legs changed with the code and the steps were not binary. The leg currents now go into the two middle nodes of the self-cascode pair, which are low-impedance. The LSB is 0.52 to 0.55 mV referred to the input across the three corners, and the range is +17 mV to -15.6 mV.
 
+## OTA layout
+
+The OTA core is drawn by layout/ota.tcl (`make layout`), which places the kit's own Magic generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim) and writes build/layout/ota.gds. Every device has its own guard ring, the rings of one row share a Metal1 bulk rail, and each drain, source and gate is brought to Metal3 by a via stack and to a Metal3 track in the channel beside its row on a Metal4 stub. Each net has one Metal4 trunk to the right of the rows, where the tracks end. The Miller capacitor CC is drawn in the cell (24 x 24 um) right of the trunks, with out on its Metal5 bottom plate and mid_p on its TopMetal1 top plate, and every port is labelled on its trunk. doc/ota_layout.png shows the cell (`make picture`). The rows are, from the bottom:
+
+| Row | Devices |
+|---|---|
+| 1 | MTT, MTB, M7T, M7B |
+| 2 | input pair, bottom: dummy, M1B, M2B, M2B, M1B, dummy |
+| 3 | input pair, top: dummy, M1T, M2T, M2T, M1T, dummy |
+| 4 | DAC legs: dummy, ML5 to ML0, MLT, dummy |
+| 5 | DAC series devices MS5 to MS1 |
+| 6 | MN0 to MN5, MP0 to MP5, MIN0 to MIN5 |
+| 7 | M3, M4, M6, MIP0 to MIP5 |
+
+The input pair is common-centroid. M1B, M2B, M1T and M2T are each drawn as two halves of half the width, in the order A B B A, and the dummies at both row ends have all four terminals on vss. The extracted netlist keeps the halves as two devices, which LVS merges as parallel devices, so the schematic keeps one device for each with its original size. The DAC legs and MLT share one row of identical 1/8 um devices, with dummies at both ends.
+
+The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk field, because every track runs to the right edge. `signoff run signoff/spodix_ota.toml` on commit ecf0270 finds no violation in the kit's KLayout deck and matches 48 devices and 12 ports. Magic extracts 1,177 fF of wiring capacitance in all, and the nets that the schematic's four estimates stood for are far above them:
+
+| Net | Estimate removed (fF) | Extracted, total to all nets (fF) |
+|---|---|---|
+| stage1 | 20 | 84 |
+| tail | 10 | 45 |
+| out | 50 | 85 |
+| mid_p | 10 | 112 |
+
+The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (`signoff sim signoff/spodix_ota.toml ota_loop --corner CORNER`, commit ecf0270, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics).
+
+Note that signoff holds core_phase_margin on the schematic as long as the bench's tgate and bias cells have no layout, so the row stays open although the OTA itself is extracted.
+
+**The kit's device generators broke the KLayout deck.** The first drawn core had 260 markers in eight rules. The gate contact sat too close to the drain and source contacts of the 0.13 um devices (M1.b, M2.b, V1.b), the guard ring was within 0.3 um of the gate once the top gate contact was left out (pSD.i, pSD.j, M1.e), the Metal1 of the 0.15 and 0.3 um wide strips was under the area rule (M1.d), and the wells of neighbouring PMOS devices were 0.08 um apart (NW.b). The script now passes gate_to_polycont = 0.36 um and a guard distance of 0.4 um (0.7 um for devices under 0.5 um wide) to the generator, widens the Metal1 of narrow strips and leaves 1.8 um between PMOS devices, and the deck finds nothing.
+
+**plot pnm drew an empty picture.** Under `magic -dnull` no display styles are loaded, so `plot pnm` wrote a white image. layout/picture.tcl therefore flattens the cell and paints its layers itself before the PNG is written with tcllib's png package.
+
 ## Switches and clocks
 
 **Transmission gate of 110 kOhm at slow_cold.** The first gate left its resistance at vcm far above the 8 kOhm budget for switches inside an OTA loop. The gate is now a 2/0.3 um NMOS beside a 6/0.2 um PMOS with half-size dummies on the virtual-ground side. It measures 6.3 kOhm at vcm at slow_cold and 1.5 kOhm at typical, and its injected charge is -0.005 to +0.05 fC.
