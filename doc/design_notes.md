@@ -26,7 +26,7 @@ The OTA core is drawn by layout/ota.tcl (`make layout`), which places the kit's 
 
 The input pair is common-centroid. M1B, M2B, M1T and M2T are each drawn as two halves of half the width, in the order A B B A, and the dummies at both row ends have all four terminals on vss. The extracted netlist keeps the halves as two devices, which LVS merges as parallel devices, so the schematic keeps one device for each with its original size. The DAC legs and MLT share one row of identical 1/8 um devices, with dummies at both ends.
 
-The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk field, because every track runs to the right edge. `signoff run signoff/spodix_ota.toml` on commit ecf0270 finds no violation in the kit's KLayout deck and matches 48 devices and 12 ports. Magic extracts 1,177 fF of wiring capacitance in all, and the nets that the schematic's four estimates stood for are far above them:
+The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk field, because every track runs to the right edge. `signoff run signoff/spodix_ota.toml` on commit 27be4dd finds no violation in the kit's KLayout deck and matches 48 devices and 12 ports. Magic extracts 1,177 fF of wiring capacitance in all, and the nets that the schematic's four estimates stood for are far above them:
 
 | Net | Estimate removed (fF) | Extracted, total to all nets (fF) |
 |---|---|---|
@@ -35,7 +35,7 @@ The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk
 | out | 50 | 85 |
 | mid_p | 10 | 112 |
 
-The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (`signoff sim signoff/spodix_ota.toml ota_loop --corner CORNER`, commit ecf0270, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics).
+The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (the same run, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics).
 
 Note that signoff holds core_phase_margin on the schematic as long as the bench's tgate and bias cells have no layout, so the row stays open although the OTA itself is extracted.
 
