@@ -35,7 +35,7 @@ The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk
 | out | 50 | 85 |
 | mid_p | 10 | 112 |
 
-The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (the same run, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics).
+The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (the same run, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics). The 1 kHz tone at typical on the extracted core gives -3.11 dB, a supply current of 32.7 uA and an output offset of -0.13 mV, against -3.10 dB and 32.7 uA on the schematic (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit ecf0270).
 
 Note that signoff holds core_phase_margin on the schematic as long as the bench's tgate and bias cells have no layout, so the row stays open although the OTA itself is extracted.
 
