@@ -81,4 +81,18 @@ Each entry is a failure met while building the transistor filter, with its cause
 
 Each figure is the time from a run's start to its log's end, single-threaded while CI kept all 8 cores busy, so it is close to that run's CPU time. The trim runs average 309 s, or 5.2 s a period, and the tone runs 4.3 s a period.
 
+**Where the CPU time of a period goes.** An 8-period copy of the speed slice (commit f5950f0, typical, schematic, run by hand with `rusage all`) took 37.0 s, 91% of it in device loading. Each of the about 490 MOS devices is evaluated at every Newton iteration, at about 4 us an evaluation, so the cost follows the device count times the iterations. The copy had 3150 accepted and 1155 rejected time points and 16,566 iterations. Of the 430 points in a period, about 110 fall within 25 ns of each clk edge and about 90 in the OTAs' settling from 25 to 500 ns after it. Raising itl4 to 30 changed no figure, so no point failed Newton, and the rejections come from the truncation error. The same copy with parts replaced, for diagnosis only, gave:
+
+| Copy of the 8-period slice | Analysis time (s) | Iterations |
+|---|---|---|
+| as in commit f5950f0 | 37.0 | 16,566 |
+| clock generator replaced by ideal pulse phases | 17.5 | 11,754 |
+| logic output kit inverters removed, bridges on the lines | 32.2 | 17,206 |
+
+A clock generator that cost nothing would therefore bring the ratio only to about 0.24, and the filter's own switching sets most of the time points (with ideal phases, the 10 ns after each ADC clock edge still held 60 points).
+
+**Clock generator with one delayed clock.** The generator of commit 5fb847c forms pa from clk and a delayed clock, p1 from a clock delayed by the advance and the same delayed clock, and p2 from neither. Each clk edge then starts at most three edge cascades, and no delay line settles after the phases have moved, where the previous generator had four cascades an edge. The control latches hold with a weak keeper and each reset gate is one OAI gate, which brings the generator from 150 to 134 devices. The clkgen bench (`signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot`, schematic, commit 5fb847c) gives gaps of 7.07 to 15.63 ns, an advance of 2.61 to 2.91 ns, complement skews of -30 to +56 ps and a control delay of 10.8 to 12.4 ns. `make speed` on that commit gave 4.30 s a period against 10.14 s at commit 18d141a, a ratio of 0.42, with other runs loading the machine. The 8-period copy with an earlier sizing of this generator (a 14 um gap inverter) still had 16,258 iterations and 1131 rejected points, so fewer cascades saved few time points, and the gain comes mostly from the smaller device count.
+
+**First sizing of the delayed-clock generator.** With delay inverters of 4 um and 10 um, the advance was 1.39 ns and the gap after phase 1 was 5.11 ns at fast_hot, too close to their limits. A PMOS twice as wide in the 14 um delay inverter, meant to shorten the gap after phase 2, lengthened the gap after phase 1 from 9.5 to 15.8 ns as well, because its gate and channel load both edges. An 18 um NMOS with a 7 um PMOS now sets both gaps. The p2 pair first skewed by 106 ps at slow_cold, because the 0.2/0.4 um inverter of its matched driver followed the slow falling edge of the stacked NAND. A 0.3/0.6 um inverter in every matched driver and a 1 um NAND stack brought the worst skew to 56 ps.
+
 **CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores: 30 minutes for the rows, 9 minutes for the planted fault's tone run, and the build and unit tests. It used 13,381 s of CPU time (user and system, from /usr/bin/time), so it meets the 60-minute bound but not the 30-minute aim, and on 2 cores it would need about 112 minutes, over the 10,000 s that keeps it safely within 120. Both stand in signoff/pending. The first .ci/run of this state, on commit 458394a, took 40.4 minutes and 14,139 s and failed only because the pending list kept a row for the stretch row passband_deviation, which signoff does not fail when it is not measured.
