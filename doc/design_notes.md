@@ -91,7 +91,7 @@ Each figure is the time from a run's start to its log's end, single-threaded whi
 
 A clock generator that cost nothing would therefore bring the ratio only to about 0.24, and the filter's own switching sets most of the time points (with ideal phases, the 10 ns after each ADC clock edge still held 60 points).
 
-**Clock generator with one delayed clock.** The generator of commit 5fb847c forms pa from clk and a delayed clock, p1 from a clock delayed by the advance and the same delayed clock, and p2 from neither. Each clk edge then starts at most three edge cascades, and no delay line settles after the phases have moved, where the previous generator had four cascades an edge. The control latches hold with a weak keeper and each reset gate is one OAI gate, which brings the generator from 150 to 134 devices. The clkgen bench (`signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot`, schematic, commit 5fb847c) gives gaps of 7.07 to 15.63 ns, an advance of 2.61 to 2.91 ns, complement skews of -30 to +56 ps and a control delay of 10.8 to 12.4 ns. `make speed` on that commit gave 4.30 s a period against 10.14 s at commit 18d141a, a ratio of 0.42, with other runs loading the machine. The 8-period copy with an earlier sizing of this generator (a 14 um gap inverter) still had 16,258 iterations and 1131 rejected points, so fewer cascades saved few time points, and the gain comes mostly from the smaller device count.
+**Clock generator with one delayed clock.** The generator of commit 5fb847c forms pa from clk and a delayed clock, p1 from a clock delayed by the advance and the same delayed clock, and p2 from neither. Each clk edge then starts at most three edge cascades, and no delay line settles after the phases have moved, where the previous generator had four cascades an edge. The control latches hold with a weak keeper and each reset gate is one OAI gate, which brings the generator from 150 to 134 devices. The clkgen bench (`signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot`, schematic, commit 5fb847c) gives gaps of 7.07 to 15.63 ns, an advance of 2.61 to 2.91 ns, complement skews of -30 to +56 ps and a control delay of 10.8 to 12.4 ns. `make speed` on that commit gave 4.30 s a period against 10.14 s at commit 18d141a, a ratio of 0.42, with other runs loading the machine. The 8-period copy with an earlier sizing of this generator (a 14 um gap inverter) still had 16,258 iterations and 1131 rejected points, so fewer cascades saved few time points, and the gain comes mostly from the smaller device count. With this generator, `signoff sim` of commit 5fb847c at typical gives -3.11 dB at 1 kHz and 32.7 uA, and the trim bench (mismatch samples 1 and 2) runs to its end with 24.25 periods of trim and trimmed offsets of -0.51 and -0.48 mV.
 
 **First sizing of the delayed-clock generator.** With delay inverters of 4 um and 10 um, the advance was 1.39 ns and the gap after phase 1 was 5.11 ns at fast_hot, too close to their limits. A PMOS twice as wide in the 14 um delay inverter, meant to shorten the gap after phase 2, lengthened the gap after phase 1 from 9.5 to 15.8 ns as well, because its gate and channel load both edges. An 18 um NMOS with a 7 um PMOS now sets both gaps. The p2 pair first skewed by 106 ps at slow_cold, because the 0.2/0.4 um inverter of its matched driver followed the slow falling edge of the stacked NAND. A 0.3/0.6 um inverter in every matched driver and a 1 um NAND stack brought the worst skew to 56 ps.
 
