@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ota tgate clkgen comparator bias
+CELLS := ota tgate tgate_small clkgen comparator bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 IMAGE := build/rtl/spodix_trim.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -29,14 +29,14 @@ xota3 vdd 0 vb3 vcm n3 y3 lo lo lo lo lo hi ota
 
 * Feedback capacitor, reset and trim short open
 xcf3 g3 y3 cap_cmim w={cf3_w} l={cf3_l} m=1
-xrst3 y3 g3 lo hi vdd 0 tgate
-xsh3 vcm g3 lo hi vdd 0 tgate
+xrst3 y3 g3 lo hi vdd 0 tgate_small
+xsh3 vcm g3 lo hi vdd 0 tgate_small
 
 * y2 differentiating branch and self-loop, plate switches closed
 xcs32 g3 f32 cap_cmim w={cs32_w} l={cs32_l} m=1
-xss32 y2 f32 hi lo vdd 0 tgate
+xss32 y2 f32 hi lo vdd 0 tgate_small
 xcs33 g3 f33 cap_cmim w={cs33_w} l={cs33_l} m=1
-xss33 y3 f33 hi lo vdd 0 tgate
+xss33 y3 f33 hi lo vdd 0 tgate_small
 
 * Direct input branch, sampling side closed
 xcd3in g3 d3in cap_cmim w={cd3in_w} l={cd3in_l} m=1

@@ -13,9 +13,15 @@
 + a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5
 
 * Switches that sample an OTA output onto a floating plate open first, on the
-* advanced phase pa. The input switches open about 4 ns later on p1, so that
+* advanced phase pa. The input switches open about 3 ns later on p1, so that
 * their charge kick moves the OTA outputs only after every plate has let go,
 * and phase 2 starts one gap after that.
+
+* Switches with their dummies on a floating plate or a virtual ground are a
+* quarter of the tgate. Those dummies are on while the node floats, and their
+* gate leakage at fast_hot (0.58 nS and 51 pA at vcm for a full tgate) would
+* drain about 1% of a plate's y(n-1) each period and put some 100 pA on each
+* virtual ground in phase 1.
 
 * OTAs, non-inverting inputs on vcm
 xota1 vdd vss vb1 vcm n1 y1 a0 a1 a2 a3 a4 a5 ota
@@ -26,27 +32,27 @@ xota3 vdd vss vb3 vcm n3 y3 c0 c1 c2 c3 c4 c5 ota
 xcf1 g1 y1 cap_cmim w={cf1_w} l={cf1_l} m=1
 xcf2 g2 y2 cap_cmim w={cf2_w} l={cf2_l} m=1
 xcf3 g3 y3 cap_cmim w={cf3_w} l={cf3_l} m=1
-xrst1 y1 g1 r1 r1b vdd vss tgate
-xrst2 y2 g2 r2 r2b vdd vss tgate
-xrst3 y3 g3 r3 r3b vdd vss tgate
+xrst1 y1 g1 r1 r1b vdd vss tgate_small
+xrst2 y2 g2 r2 r2b vdd vss tgate_small
+xrst3 y3 g3 r3 r3b vdd vss tgate_small
 
 * Virtual-ground shorts for the trim
-xsh1 vcm g1 s1 s1b vdd vss tgate
-xsh2 vcm g2 s2 s2b vdd vss tgate
-xsh3 vcm g3 s3 s3b vdd vss tgate
+xsh1 vcm g1 s1 s1b vdd vss tgate_small
+xsh2 vcm g2 s2 s2b vdd vss tgate_small
+xsh3 vcm g3 s3 s3b vdd vss tgate_small
 
 * OTA1: self-loop, y2 direct, input differentiating
 xcs11 g1 f11 cap_cmim w={cs11_w} l={cs11_l} m=1
-xss11 y1 f11 pa pab vdd vss tgate
+xss11 y1 f11 pa pab vdd vss tgate_small
 xcd12 g1 y2 cap_cmim w={cd12_w} l={cd12_l} m=1
 xcs1in g1 f1in cap_cmim w={cs1in_w} l={cs1in_l} m=1
 xss1in in f1in p1 p1b vdd vss tgate
 
 * OTA2: y1 differentiating, self-loop, y3 direct, input direct and differentiating
 xcs21 g2 f21 cap_cmim w={cs21_w} l={cs21_l} m=1
-xss21 y1 f21 pa pab vdd vss tgate
+xss21 y1 f21 pa pab vdd vss tgate_small
 xcs22 g2 f22 cap_cmim w={cs22_w} l={cs22_l} m=1
-xss22 y2 f22 pa pab vdd vss tgate
+xss22 y2 f22 pa pab vdd vss tgate_small
 xcd23 g2 y3 cap_cmim w={cd23_w} l={cd23_l} m=1
 xcd2in g2 d2in cap_cmim w={cd2in_w} l={cd2in_l} m=1
 xsd2in in d2in p1 p1b vdd vss tgate
@@ -56,9 +62,9 @@ xss2in in f2in p1 p1b vdd vss tgate
 
 * OTA3: y2 differentiating, self-loop, input direct
 xcs32 g3 f32 cap_cmim w={cs32_w} l={cs32_l} m=1
-xss32 y2 f32 pa pab vdd vss tgate
+xss32 y2 f32 pa pab vdd vss tgate_small
 xcs33 g3 f33 cap_cmim w={cs33_w} l={cs33_l} m=1
-xss33 y3 f33 pa pab vdd vss tgate
+xss33 y3 f33 pa pab vdd vss tgate_small
 xcd3in g3 d3in cap_cmim w={cd3in_w} l={cd3in_l} m=1
 xsd3in in d3in p1 p1b vdd vss tgate
 xsz3in vcm d3in p2 p2b vdd vss tgate
