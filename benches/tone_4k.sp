@@ -5,7 +5,10 @@ Spodix 4 kHz tone
 .include harness.spice
 
 .save v(out) v(clk_adc) v(vcm) v(done) v(rst_n) i(vvdd)
-.tran 1u {tstop}
+* Cap the step at 100 ns, as in the trim bench
+* The trim search at the start ramps each OTA open loop into a rail, where a
+* longer step can leave the PSP model at NaN.
+.tran 1u {tstop} 0 0.1u
 .meas tran idd avg i(vvdd) from={88*period} to={128*period}
 .meas tran idd_ua param='-idd*1e6'
 

@@ -85,7 +85,25 @@ Note that signoff holds core_phase_margin on the schematic as long as the bench'
 
 **Gain at 1 kHz of -2.32 dB at typical.** The first full run of tone_1k (signoff run of commit f166521, typical) fitted -2.32 dB against the -3.01 dB of the ideal set and the -3.5 to -2.5 dB of the specification, and tone_4k gave -35.38 dB against an ideal -37.06 dB. The ringing after done put the complex pole pair at |z| = 0.95 instead of 0.920, and the ladder fit's screen of finite gain, bandwidth and mismatch moved the 1 kHz gain by 0.077 dB at most. The cause was the edge order at the end of phase 1 (see Switches and clocks). With the advanced phase and the ADC clock delayed by 10 ns, `signoff sim` of commit 3b1cd96 gives -3.10 dB at typical and -2.98 dB at slow_cold at 1 kHz, and -36.96, -37.02 and -36.99 dB at 4 kHz (typical, slow_cold, fast_hot), with the output read as described under Trim and offset.
 
-**Gain at 1 kHz of -4.08 dB at fast_hot.** The same runs give -4.08 dB at fast_hot, 0.58 dB below the limit, while the 4 kHz gain there is within 0.07 dB of the ideal set, so the loss sits at the passband edge. It is not the clock generator, because a copy of the ladder driven by ideal pulse phases gave -4.04 dB at fast_hot. The ff devices at 27 C gave -3.64 dB and the tt devices at 85 C gave -3.25 dB in 125-period copies of tone_1k, so the process and the temperature both add to it. Each differentiating branch keeps y(n-1) on its floating plate through phase 2, while the plate's open switch sees the signal across it, because the OTA output sits at its reset level. A DC sweep of the transmission gate alone (open, both sides near mid-supply, not kept as a bench) gave an off conductance of 0.59 nS at fast_hot against 0.066 nS at typical, on top of about 80 pA of junction leakage that does not depend on the signal. On a plate of a few hundred fF that loses about 1% of the stored value in each phase 2 at fast_hot and a tenth of that at typical, which damps the pole pair as a lossy integrator would. This is the likely cause, and longer switch devices on the five plate switches would cut it, but it has not been tried yet, and the row stands in signoff/pending.
+**Gain at 1 kHz of -4.08 dB at fast_hot.** The same runs give -4.08 dB at fast_hot, 0.58 dB below the limit, while the 4 kHz gain there is within 0.07 dB of the ideal set, so the loss sits at the passband edge. It is not the clock generator, because a copy of the ladder driven by ideal pulse phases gave -4.04 dB at fast_hot. The ff devices at 27 C gave -3.64 dB and the tt devices at 85 C gave -3.25 dB in 125-period copies of tone_1k, so the process and the temperature both add to it.
+
+The cause is gate leakage in the dummies of the switches. A dummy is on exactly while its side of the switch floats, and at fast_hot its thin oxide passes current that grows steeply with its gate voltage. DC sweeps of one open tgate at fast_hot (one side held at vdd/2, the other swept from 0.36 to 0.96 V, scripts kept in the run folder only) gave 0.58 nS and 51 pA at vdd/2 on the dummy side, and almost nothing on the other side. Device by device, the two dummies carried about 90% of it, and the off PMOS most of the rest. At typical the same gate gives 0.072 nS. Two effects follow:
+
+- Each differentiating plate holds y(n-1) through phase 2, and the leakage drains 0.65 to 1.4% of it a period on the five plates of 0.6 to 1.4 pF. Against D = 2 sin(pi f/fs) = 0.166 at 1 kHz, that damps the pole pair.
+- The reset and virtual-ground short switches have their dummies on the virtual ground, where their 2 x 51 pA is integrated on Cf in every phase 1. This is a DC error of several mV that the open-loop trim cannot see. At typical it is 0.28 pA a switch.
+
+These were the recorded attempts, each a `signoff sim` of tone_1k on a copy of commit 902461e (extracted OTA, other cells schematic):
+
+| Attempt | fast_hot | typical | slow_cold | Offset in tone_1k at fast_hot |
+|---|---|---|---|---|
+| unchanged | -4.10 dB | -3.12 dB | | 0.18 mV |
+| no dummies on the seven plate switches (commit f5950f0) | -1.87 dB | -2.06 dB | | 37.0 mV |
+| input plate switches at 0.15/0.3 and 0.45/0.2 um (commit f5950f0) | -4.06 dB | -3.10 dB | | 1.19 mV |
+| five output plate switches at half width | -3.59 dB | -3.08 dB | -3.03 dB | -3.80 mV |
+| five output plate switches at a quarter width | -3.31 dB | -3.06 dB | -3.03 dB | -6.11 mV |
+| quarter width also for the reset and short switches | -3.30 dB | | | 0.97 mV |
+
+Without dummies the injected charge lifts the gain by 1 dB. The input plates hold too little of the response to matter. The quarter-width plate switches met the gain, but the trim bench then gave -7.16 to -5.69 mV of trimmed offset at fast_hot (4 mismatch samples), because the plates' leakage had been cancelling most of the leakage on the virtual grounds. With the reset and short switches also at a quarter width, the trim bench gives 0.57 to 1.36 mV at fast_hot, 0.32 to 1.37 mV at typical and 0.70 to 1.16 mV at slow_cold (samples 1 to 4, 1 to 3 and 1 to 3). These switches are now the cell tgate_small, a quarter of the tgate with half-size dummies. Its 34 kOhm at vcm at slow_cold is over the plan's 8 kOhm budget for switches inside an OTA loop. The budget exists for the pole that Ron makes with Cf and the virtual-ground capacitance, and the loop bench on that copy gives at least 78.5 deg (OTA1 in phase 2 at slow_cold), against at least 88.5 deg with only the plate switches changed. The largest plate (1.4 pF) settles through it with a 50 ns time constant.
 
 ## Trim and offset
 
@@ -127,5 +145,7 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 **Clock generator with one delayed clock.** The generator of commit 5fb847c forms pa from clk and a delayed clock, p1 from a clock delayed by the advance and the same delayed clock, and p2 from neither. Each clk edge then starts at most three edge cascades, and no delay line settles after the phases have moved, where the previous generator had four cascades an edge. The control latches hold with a weak keeper and each reset gate is one OAI gate, which brings the generator from 150 to 134 devices. The clkgen bench (`signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot`, schematic, commit 5fb847c) gives gaps of 7.07 to 15.63 ns, an advance of 2.61 to 2.91 ns, complement skews of -30 to +56 ps and a control delay of 10.8 to 12.4 ns. `make speed` on that commit gave 4.30 s a period against 10.14 s at commit 18d141a, a ratio of 0.42, with other runs loading the machine. The 8-period copy with an earlier sizing of this generator (a 14 um gap inverter) still had 16,258 iterations and 1131 rejected points, so fewer cascades saved few time points, and the gain comes mostly from the smaller device count. With this generator, `signoff sim` of commit 5fb847c at typical gives -3.11 dB at 1 kHz and 32.7 uA, and the trim bench (mismatch samples 1 and 2) runs to its end with 24.25 periods of trim and trimmed offsets of -0.51 and -0.48 mV.
 
 **First sizing of the delayed-clock generator.** With delay inverters of 4 um and 10 um, the advance was 1.39 ns and the gap after phase 1 was 5.11 ns at fast_hot, too close to their limits. A PMOS twice as wide in the 14 um delay inverter, meant to shorten the gap after phase 2, lengthened the gap after phase 1 from 9.5 to 15.8 ns as well, because its gate and channel load both edges. An 18 um NMOS with a 7 um PMOS now sets both gaps. The p2 pair first skewed by 106 ps at slow_cold, because the 0.2/0.4 um inverter of its matched driver followed the slow falling edge of the stacked NAND. A 0.3/0.6 um inverter in every matched driver and a 1 um NAND stack brought the worst skew to 56 ps.
+
+**Tone benches stopped in the trim, and a looser truncation tolerance.** With the quarter-size switches of tgate_small, tone_1k at slow_cold stopped at 175 us, 6.6 periods in, during the trim search, with the same 'timestep too small' as the trim bench had (`signoff sim` of commit abc6ab5, reltol = 1e-3, xtrtol = 3, 1 us step limit). The tone benches and the speed slice now cap the step at 100 ns, as the trim bench does, and the same run then goes through. ngspice sets the truncation tolerance of a circuit with XSPICE devices to xtrtol, which was 3, against its default of 7 for analog circuits. With xtrtol = 7, tone_1k at typical gives -3.0514 dB against -3.0549 dB with 3, and -3.2976 dB at fast_hot against -3.3017 dB (copies of commit abc6ab5, schematic cells with the extracted OTA, the 1 us limit). Every configuration now uses xtrtol = 7. On 20-period copies of the speed slice at typical of the same commit, run side by side, the cap costs 29% (101 s against 78 s with xtrtol = 7) and xtrtol = 7 saves 18% (101 s against 123 s with 3, both capped). `make speed` on the tree with both changes gave 5.36 s a period against 10.28 s at commit 18d141a, a ratio of 0.52, with other runs loading the machine. The speed slice holds the start of the trim search only, which is where the cap costs most, and the 0.42 of commit 5fb847c was measured without it.
 
 **CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores: 30 minutes for the rows, 9 minutes for the planted fault's tone run, and the build and unit tests. It used 13,381 s of CPU time (user and system, from /usr/bin/time), so it meets the 60-minute bound but not the 30-minute aim, and on 2 cores it would need about 112 minutes, over the 10,000 s that keeps it safely within 120. Both stand in signoff/pending. The first .ci/run of this state, on commit 458394a, took 40.4 minutes and 14,139 s and failed only because the pending list kept a row for the stretch row passband_deviation, which signoff does not fail when it is not measured.
