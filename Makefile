@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/ota.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout picture caps tone test unit signoff speed clean
+.PHONY: all netlists rtl layout picture caps tone test unit signoff speed crossings clean
 
 all: netlists rtl layout
 
@@ -50,6 +50,14 @@ tone: all
 # CPU seconds a clock period on the 20-period slice, against commit 18d141a or REFERENCE
 speed: all
 	tclsh scripts/speed.tcl $(REFERENCE)
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_low,ss_cold_high,ff_slow_passives,ss_fast_passives
+JOBS ?= 4
+
+crossings: all
+	signoff sim benches/crossings.toml clkgen loop trim tone_1k --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/crossings
+	cat build/crossings/spec/table.md
 
 unit:
 	tclsh tests/run.tcl
