@@ -56,7 +56,7 @@ CROSSINGS := ff_hot_low,ss_cold_high,ff_slow_passives,ss_fast_passives
 JOBS ?= 4
 
 crossings: all
-	signoff sim benches/crossings.toml clkgen loop trim tone_1k --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml clkgen loop trim tone_1k --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings
 	cat build/crossings/spec/table.md
 
 unit:
