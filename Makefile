@@ -56,8 +56,9 @@ CROSSINGS := ff_hot_low,ss_cold_high,ff_slow_passives,ss_fast_passives
 JOBS ?= 4
 
 crossings: all
-	signoff sim benches/crossings.toml clkgen loop trim tone_1k --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings
-	cat build/crossings/spec/table.md
+	signoff sim benches/crossings.toml clkgen loop tone_1k --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/nominal
+	signoff sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings/mismatch
+	cat build/crossings/nominal/spec/table.md build/crossings/mismatch/spec/table.md
 
 unit:
 	tclsh tests/run.tcl

@@ -146,6 +146,8 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **First sizing of the delayed-clock generator.** With delay inverters of 4 um and 10 um, the advance was 1.39 ns and the gap after phase 1 was 5.11 ns at fast_hot, too close to their limits. A PMOS twice as wide in the 14 um delay inverter, meant to shorten the gap after phase 2, lengthened the gap after phase 1 from 9.5 to 15.8 ns as well, because its gate and channel load both edges. An 18 um NMOS with a 7 um PMOS now sets both gaps. The p2 pair first skewed by 106 ps at slow_cold, because the 0.2/0.4 um inverter of its matched driver followed the slow falling edge of the stacked NAND. A 0.3/0.6 um inverter in every matched driver and a 1 um NAND stack brought the worst skew to 56 ps.
 
-**Tone benches stopped in the trim, and a looser truncation tolerance.** With the quarter-size switches of tgate_small, tone_1k at slow_cold stopped at 175 us, 6.6 periods in, during the trim search, with the same 'timestep too small' as the trim bench had (`signoff sim` of commit abc6ab5, reltol = 1e-3, xtrtol = 3, 1 us step limit). The tone benches and the speed slice now cap the step at 100 ns, as the trim bench does, and the same run then goes through. ngspice sets the truncation tolerance of a circuit with XSPICE devices to xtrtol, which was 3, against its default of 7 for analog circuits. With xtrtol = 7, tone_1k at typical gives -3.0514 dB against -3.0549 dB with 3, and -3.2976 dB at fast_hot against -3.3017 dB (copies of commit abc6ab5, schematic cells with the extracted OTA, the 1 us limit). Every configuration now uses xtrtol = 7. On 20-period copies of the speed slice at typical of the same commit, run side by side, the cap costs 29% (101 s against 78 s with xtrtol = 7) and xtrtol = 7 saves 18% (101 s against 123 s with 3, both capped). `make speed` on the tree with both changes gave 5.36 s a period against 10.28 s at commit 18d141a, a ratio of 0.52, with other runs loading the machine. The speed slice holds the start of the trim search only, which is where the cap costs most, and the 0.42 of commit 5fb847c was measured without it.
+**Tone benches stopped in the trim.** With the quarter-size switches of tgate_small, tone_1k at slow_cold stopped at 175 us, 6.6 periods in, during the trim search, with the same 'timestep too small' as the trim bench had (`signoff sim` of commit abc6ab5, reltol = 1e-3, xtrtol = 3, 1 us step limit). The tone benches and the speed slice now cap the step at 100 ns, as the trim bench does. A copy of the same run with the cap and xtrtol = 7 ran through. On 20-period copies of the speed slice at typical of that commit, run side by side, the cap cost 29% at xtrtol = 7 (101 s against 78 s), and the capped slice at xtrtol = 3 took 123 s, or 6.15 s a period. `make speed` on the tree with the cap and xtrtol = 7 gave 5.36 s a period against 10.28 s at commit 18d141a, a ratio of 0.52, with other runs loading the machine. The speed slice holds the start of the trim search only, which is where the cap costs most. The 0.42 of commit 5fb847c was measured without the cap.
+
+**xtrtol = 7 stopped a trim run.** ngspice sets the truncation tolerance of a circuit with XSPICE devices to xtrtol, 3 here, against its default of 7 for analog circuits. With xtrtol = 7, tone_1k at typical gave -3.0514 dB against -3.0549 dB with 3, and -3.2976 dB at fast_hot against -3.3017 dB, and a 20-period speed slice took 101 s against 123 s (both capped) and 78 s uncapped (copies of commit abc6ab5, schematic cells with the extracted OTA). But the first `make crossings` (commit 7c4d10e, xtrtol = 7) stopped the trim run at ff_slow_passives, mismatch sample 2, at 688.013 us, on a falling clk edge, with a step of 1.25e-19 s. A copy of that deck stops there every time with xtrtol = 7 and runs through with 5 and with 3. Every configuration therefore stays at xtrtol = 3.
 
 **CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores: 30 minutes for the rows, 9 minutes for the planted fault's tone run, and the build and unit tests. It used 13,381 s of CPU time (user and system, from /usr/bin/time), so it meets the 60-minute bound but not the 30-minute aim, and on 2 cores it would need about 112 minutes, over the 10,000 s that keeps it safely within 120. Both stand in signoff/pending. The first .ci/run of this state, on commit 458394a, took 40.4 minutes and 14,139 s and failed only because the pending list kept a row for the stretch row passband_deviation, which signoff does not fail when it is not measured.
