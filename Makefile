@@ -6,7 +6,8 @@ CELLS := ota tgate tgate_small clkgen comparator bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 IMAGE := build/rtl/spodix_trim.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := build/layout/ota.gds
+DRAWN := ota tgate tgate_small bias
+LAYOUT := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl layout picture caps tone test unit signoff speed clean
@@ -21,13 +22,13 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice --tcl 'set undo_type memory' $<
 	@test -s $@
 
-# OTA core, drawn by Magic from the kit's device generators
+# Drawn cells, by Magic from the kit's device generators
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/ota.tcl
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@grep -q '^wrote ' build/layout.log || (tail -20 build/layout.log; exit 1)
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@grep -q '^wrote ' build/layout/$*.log || (tail -20 build/layout/$*.log; exit 1)
 	@test -s $@
 
 # Layout picture for the design notes, committed

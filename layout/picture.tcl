@@ -1,5 +1,5 @@
 # Spodix OTA layout picture
-# Writes doc/ota_layout.png from build/layout/ota.mag (make picture); the PNG is committed.
+# Writes doc/ota_layout.png from build/layout/ota/ota.mag (make picture); the PNG is committed.
 
 package require png
 
@@ -22,7 +22,7 @@ set colours {
 }
 
 # Flatten the drawn cell, because plot pnm draws nothing without display styles
-cd [file join $root build layout]
+cd [file join $root build layout ota]
 load ota -silent
 flatten ota_flat
 load ota_flat -silent
