@@ -1,0 +1,20 @@
+# Spodix transmission gate layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout devices.tcl]
+start_cell tgate
+
+# Place the NMOS pair over vss and the PMOS pair over vdd
+place_rows {
+    vss {{M1 nmos 2 0.3 1 a on b} {M3 nmos 1 0.3 1 b onb b}}
+    vdd {{M2 pmos 6 0.2 1 b onb a} {M4 pmos 3 0.2 1 b on b}}
+}
+set nets [row_nets]
+trunks $nets
+
+# Route and write the cell
+route_rows
+bulk_rails
+draw_trunks $nets {a b on onb vdd vss}
+finish_cell tgate
+quit -noprompt
