@@ -31,7 +31,7 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@grep -q '^wrote ' build/layout/$*.log || (tail -20 build/layout/$*.log; exit 1)
 	@test -s $@
 
-# Layout picture for the design notes, committed
+# Layout pictures for the design notes, committed
 picture: $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl < /dev/null
 
