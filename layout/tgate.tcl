@@ -2,6 +2,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout devices.tcl]
+
+# Double the track pitch, so that the a and b tracks couple less across the open switch
+set track_pitch 1.4
 start_cell tgate
 
 # Place the NMOS pair over vss and the PMOS pair over vdd
@@ -9,7 +12,9 @@ place_rows {
     vss {{M1 nmos 2 0.3 1 a on b} {M3 nmos 1 0.3 1 b onb b}}
     vdd {{M2 pmos 6 0.2 1 b onb a} {M4 pmos 3 0.2 1 b on b}}
 }
-set nets [row_nets]
+
+# Keep the a and b trunks apart, with the quiet nets between them
+set nets {a vss on onb vdd b}
 trunks $nets
 
 # Route and write the cell
