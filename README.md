@@ -72,7 +72,8 @@ make test    # build, unit tests, then signoff run on every configuration in sig
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics and symbols: ota, tgate, clkgen, comparator, bias |
+| cells/ | leaf cells as xschem schematics and symbols: ota, tgate, tgate_small, clkgen, comparator, bias |
+| layout/ | Magic Tcl scripts of the drawn cells (ota, tgate, tgate_small, bias), their shared procedures and the picture script |
 | netlist/ | SPICE levels above the leaves: ladder, capacitor set (generated), top, trim logic wrapper |
 | rtl/ | trim sequencer and its d_cosim wrapper |
 | scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl) and the sampled-output measurements (measure.tcl) |

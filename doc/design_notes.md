@@ -37,11 +37,56 @@ The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk
 
 The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (the same run, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics). The 1 kHz tone at typical on the extracted core gives -3.11 dB, a supply current of 32.7 uA and an output offset of -0.13 mV, against -3.10 dB and 32.7 uA on the schematic (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit ecf0270).
 
-Note that signoff holds core_phase_margin on the schematic as long as the bench's tgate and bias cells have no layout, so the row stays open although the OTA itself is extracted.
+The figures above were taken with the bench's gates and bias cell still simulated from their schematics. Now that those cells are drawn, signoff judges core_phase_margin with every cell of the bench extracted (see Gate and bias layouts).
 
 **The kit's device generators broke the KLayout deck.** The first drawn core had 260 markers in eight rules. The gate contact sat too close to the drain and source contacts of the 0.13 um devices (M1.b, M2.b, V1.b), the guard ring was within 0.3 um of the gate once the top gate contact was left out (pSD.i, pSD.j, M1.e), the Metal1 of the 0.15 and 0.3 um wide strips was under the area rule (M1.d), and the wells of neighbouring PMOS devices were 0.08 um apart (NW.b). The script now passes gate_to_polycont = 0.36 um and a guard distance of 0.4 um (0.7 um for devices under 0.5 um wide) to the generator, widens the Metal1 of narrow strips and leaves 1.8 um between PMOS devices, and the deck finds nothing.
 
 **plot pnm drew an empty picture.** Under `magic -dnull` no display styles are loaded, so `plot pnm` wrote a white image. layout/picture.tcl therefore flattens the cell and paints its layers itself before the PNG is written with tcllib's png package.
+
+## Gate and bias layouts
+
+The transmission gates and the bias cell are drawn in the same way as the OTA core, by layout/tgate.tcl, layout/tgate_small.tcl and layout/bias.tcl. The placement and channel routing of the OTA script now sit in layout/devices.tcl, which all four scripts source, and `make layout` builds every cell. Each script works in a folder of its own (build/layout/CELL/) and writes build/layout/CELL.gds, because it empties that folder before it starts. Every port is labelled on its Metal4 trunk with the schematic's name.
+
+Each gate has its NMOS switch and dummy (M1, M3) in a row over vss and its PMOS switch and dummy (M2, M4) in a row over vdd. The bias cell has three rows: the 2/2 um lower devices, the 8/1 um upper devices and the four 4/2 um PMOS devices. Every NMOS is one finger of the OTA sinks' own unit, so that the mirror ratios hold, and the reference, the PMOS copy and the three lines stand in columns, so that the lines are drawn alike. The three 20 x 20 um decoupling capacitors CD1 to CD3 are stacked right of the trunks. Each bottom plate is fed from vss on a Metal5 strip, and each top plate by TopMetal1 from a TopVia1 on a Metal5 island at its line's trunk. Both feeds pass above the Metal3 tracks of the trunk field, so they need no free band as the OTA's feeds do. doc/tgate_layout.png, doc/tgate_small_layout.png and doc/bias_layout.png show the cells (`make picture`).
+
+`signoff run signoff/spodix_ota.toml` on commit eaec56d finds no violation in the kit's KLayout deck in any of the four cells, matches all four in LVS, still catches the planted lvs_finger fault and ends in SIGNOFF PASS. The sizes and wiring capacitances below come from that run, on the extracted layout:
+
+| Cell | Size (um) | Area (um2) | Devices | Wiring capacitance (fF) |
+|---|---|---|---|---|
+| tgate | 13.7 x 29.6 | 405 | 4 | 20.9 |
+| tgate_small | 13.7 x 24.0 | 328 | 4 | 15.4 |
+| bias | 61.7 x 69.2 | 4,270 | 17 | 169 |
+
+The bias lines vb1, vb2 and vb3 carry 39.9, 40.2 and 35.7 fF of wiring, within 5 fF of each other and against 0.6 pF of decoupling each. Neighbouring lines couple by 11.9 fF (vb1 to vb2) and 11.0 fF (vb2 to vb3), under 2% of that decoupling. In tgate, side b (the dummies' side) carries 9.8 fF and side a 7.0 fF.
+
+The same run judges core_phase_margin with all four cells extracted. ota_loop gives:
+
+| Corner | Phase margin (deg) | Crossover (MHz) | Gates and bias from their schematics, commit 27be4dd (deg) |
+|---|---|---|---|
+| typical | 92.4 | 2.25 | 91.9 |
+| slow_cold | 93.7 | 2.47 | 93.0 |
+| fast_hot | 91.4 | 2.22 | 91.1 |
+
+The filter's loop bench with all four cells extracted, in their first drawing (`signoff sim signoff/spodix.toml loop --corner CORNER`, commit 6132659), gives:
+
+| Corner | Lowest phase margin (deg) | Where | Crossover (MHz) | OTA3 in phase 1 (deg) |
+|---|---|---|---|---|
+| typical | 92.5 | OTA1, phase 2 | 5.98 | 92.6 at 2.13 MHz |
+| slow_cold | 77.9 | OTA1, phase 2 | 5.02 | 94.6 at 2.32 MHz |
+| fast_hot | 91.8 | OTA3, phase 1 | 2.11 | 91.8 at 2.11 MHz |
+
+The phase-2 margins at slow_cold are well below the 92.4 deg that the CI run of commit d962ca7 gave at every corner on the schematic. The same bench at slow_cold on commit 6132659 gives 80.0 deg with every cell from its schematic and 78.5 deg with only the OTA extracted, so most of the loss most likely came with the quarter-size reset switches (34 kOhm at vcm at slow_cold), and the drawn gates and bias cell add 0.6 deg.
+
+The 1 kHz tone at typical (`signoff sim signoff/spodix.toml tone_1k --corner typical`, clkgen and comparator from their schematics) gives:
+
+| Run | gain_db (dB) | idd_ua (uA) | Output offset (mV) |
+|---|---|---|---|
+| commit 6132659, all four cells extracted | -3.80 | 32.7 | -1.14 |
+| commit 6132659, only the OTA extracted | -3.05 | 32.7 | +0.74 |
+| commit 6132659, every cell from its schematic | -3.04 | 32.7 | +0.67 |
+| commit eaec56d, all four cells extracted, gates redrawn | -3.48 | 32.7 | +2.01 |
+
+**Coupling across the open plate switch cost 0.75 dB at 1 kHz.** With the first drawn tgate_small the 1 kHz gain at typical fell from -3.05 dB to -3.80 dB, outside the -3.5 to -2.5 dB of the specification. The tone with only tgate_small and the OTA extracted gave -3.78 dB on the same commit, so the bias cell and tgate moved it by no more than 0.03 dB. The cause is the 4.0 fF of wiring between a and b, across a switch that is open while its plate floats, which most likely lets each OTA output step reach the held charge. With that one capacitor taken out of the extracted netlist by hand and the deck rerun, the gain was -3.05 dB again. The a and b trunks sat side by side and the a and b tracks ran 0.7 um apart. The gates now have vss, on, onb and vdd between the a and b trunks and tracks at twice the pitch, which brings the coupling down to 2.2 fF in tgate_small and 3.6 fF in tgate (from 5.7 fF). The rest comes from the drain and source stubs of each device, which climb side by side to the channel above. With the redrawn gates the gain is -3.48 dB, inside the limit by only 0.02 dB, and the tone's output offset moved from +0.67 mV on the schematic to +2.01 mV. Taking the a and b stubs out of each device on opposite sides, so that a and b share no channel, is the next step to try and has not been drawn yet.
 
 ## Switches and clocks
 
