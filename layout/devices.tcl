@@ -8,6 +8,10 @@ set track_width 0.3
 set trunk_pitch 1.0
 set channel_margin 2.2
 
+# Drains and sources climb to a channel above each row, or with climb at 0 are
+# strapped sideways by side_straps
+set climb 1
+
 # Start a cell in its own folder under build/layout
 # Stale .mag files would be loaded and painted over, so the folder is emptied first.
 proc start_cell {name} {
@@ -74,12 +78,15 @@ proc first_pin {pins names} {
 # The kit's rule set puts the gate contact and the guard ring too close for the
 # KLayout deck (M2.b, V1.b, pSD.i, pSD.j, M1.e), so both are moved out here.
 proc place {name type w l nf x y drain gate source} {
-    global row_up row_down row_right row_top
+    global row_up row_down row_right row_top climb
     set small [expr {$w < 0.5}]
+    # Strapped switches take Via1 on 30% of each strip, so that the drain and
+    # source Metal2 face each other over less length.
+    set cover [expr {$climb ? 100 : 30}]
     set guard_distance [expr {$small ? 0.7 : 0.4}]
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf m 1 \
-        guard 1 topc 0 botc 1 viagb 0 viagt 0 \
+        guard 1 topc 0 botc 1 viagb 0 viagt 0 viasrc $cover viadrn $cover \
         gate_to_polycont 0.36 set_y_to_guard $guard_distance
     set cell [instance list celldef $name]
     if {![file exists $cell.mag]} { writeall force $cell }
@@ -104,6 +111,10 @@ proc place {name type w l nf x y drain gate source} {
         if {$small} {
             # Minimum-width strips fall short of the Metal1 area rule (M1.d)
             rect metal1 [expr {$sx - 0.1}] [expr {$strip_y - 0.05}] [expr {$sx + 0.1}] [expr {$strip_y + 0.45}]
+        }
+        if {!$climb} {
+            lappend row_up [list $net $sx $strip_y]
+            continue
         }
         rect metal2 [expr {$sx - 0.1}] $strip_y [expr {$sx + 0.1}] [expr {$ys + 0.145}]
         via via2 $sx $ys
@@ -283,5 +294,55 @@ proc draw_trunks {nets ports} {
             label $net n metal4
             port make
         }
+    }
+}
+
+# Give a net a Metal4 trunk left of the rows
+proc left_trunk {net x} {
+    global trunk_x trunk_low trunk_high
+    dict set trunk_x $net $x
+    dict set trunk_low $net 1e9
+    dict set trunk_high $net -1e9
+}
+
+# Strap drains and sources sideways on Metal2 to their trunks
+# Each net of a row runs at the height of its highest strip centre, which keeps
+# the strap clear of every gate contact below. A net whose trunk is on the left
+# must own the leftmost strip and no other, or its strap would cross the others.
+proc side_straps {} {
+    global rows trunk_x
+    foreach r $rows {
+        set height [dict create]
+        foreach stub [dict get $r up] {
+            lassign $stub net sx sy
+            if {![dict exists $height $net] || $sy > [dict get $height $net]} {
+                dict set height $net $sy
+            }
+        }
+
+        foreach stub [dict get $r up] {
+            lassign $stub net sx sy
+            set y [dict get $height $net]
+            set tx [dict get $trunk_x $net]
+
+            # Rise or fall to the strap
+            rect metal2 [expr {$sx - 0.1}] [expr {min($sy, $y) - 0.1}] [expr {$sx + 0.1}] [expr {max($sy, $y) + 0.1}]
+
+            # Run to the trunk and climb onto it
+            set end [expr {$tx < $sx ? $tx - 0.145 : $tx + 0.145}]
+            rect metal2 [expr {min($sx, $end)}] [expr {$y - 0.1}] [expr {max($sx, $end)}] [expr {$y + 0.1}]
+            via via2 $tx $y
+            rect metal3 [expr {$tx - 0.1}] [expr {$y - 0.145}] [expr {$tx + 0.1}] [expr {$y + 0.595}]
+            via via3 $tx [expr {$y + 0.45}]
+            reach $net [expr {$y + 0.45}]
+        }
+    }
+}
+
+# Route only the gate channels below each row
+proc route_gates {} {
+    global rows channel_margin
+    foreach r $rows {
+        channel [dict get $r down] [expr {[dict get $r bottom] - $channel_margin}] -1
     }
 }
