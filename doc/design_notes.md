@@ -47,17 +47,17 @@ The figures above were taken with the bench's gates and bias cell still simulate
 
 The transmission gates and the bias cell are drawn in the same way as the OTA core, by layout/tgate.tcl, layout/tgate_small.tcl and layout/bias.tcl. The placement and channel routing of the OTA script now sit in layout/devices.tcl, which all four scripts source, and `make layout` builds every cell. Each script works in a folder of its own (build/layout/CELL/) and writes build/layout/CELL.gds, because it empties that folder before it starts. Every port is labelled on its Metal4 trunk with the schematic's name.
 
-Each gate has its NMOS switch and dummy (M1, M3) in a row over vss and its PMOS switch and dummy (M2, M4) in a row over vdd. The bias cell has three rows: the 2/2 um lower devices, the 8/1 um upper devices and the four 4/2 um PMOS devices. Every NMOS is one finger of the OTA sinks' own unit, so that the mirror ratios hold, and the reference, the PMOS copy and the three lines stand in columns, so that the lines are drawn alike. The three 20 x 20 um decoupling capacitors CD1 to CD3 are stacked right of the trunks. Each bottom plate is fed from vss on a Metal5 strip, and each top plate by TopMetal1 from a TopVia1 on a Metal5 island at its line's trunk. Both feeds pass above the Metal3 tracks of the trunk field, so they need no free band as the OTA's feeds do. doc/tgate_layout.png, doc/tgate_small_layout.png and doc/bias_layout.png show the cells (`make picture`).
+Each gate has its NMOS switch and dummy (M1, M3) in a row over vss and its PMOS switch and dummy (M2, M4) in a row over vdd. The gates' drains and sources do not climb to a channel as in the OTA. Side a leaves each switch on the left, on a Metal2 strap to a Metal4 trunk left of the rows, and side b leaves on the right, on a Metal2 strap over the dummy to the first trunk of the field. Only the gate contacts drop to channels below the rows. No a and b wires run side by side or on top of each other outside the devices, so no shield is needed between them. The devices of the gates take Via1 on 30% of each strip, where the OTA and bias devices take it on the whole strip. The bias cell has three rows: the 2/2 um lower devices, the 8/1 um upper devices and the four 4/2 um PMOS devices. Every NMOS is one finger of the OTA sinks' own unit, so that the mirror ratios hold, and the reference, the PMOS copy and the three lines stand in columns, so that the lines are drawn alike. The three 20 x 20 um decoupling capacitors CD1 to CD3 are stacked right of the trunks. Each bottom plate is fed from vss on a Metal5 strip, and each top plate by TopMetal1 from a TopVia1 on a Metal5 island at its line's trunk. Both feeds pass above the Metal3 tracks of the trunk field, so they need no free band as the OTA's feeds do. doc/tgate_layout.png, doc/tgate_small_layout.png and doc/bias_layout.png show the cells (`make picture`).
 
-`signoff run signoff/spodix_ota.toml` on commit eaec56d finds no violation in the kit's KLayout deck in any of the four cells, matches all four in LVS, still catches the planted lvs_finger fault and ends in SIGNOFF PASS. The sizes and wiring capacitances below come from that run, on the extracted layout:
+`signoff run signoff/spodix_ota.toml` on commit f497046 finds no violation in the kit's KLayout deck in any of the four cells, matches all four in LVS, still catches the planted lvs_finger fault and ends in SIGNOFF PASS. The sizes and wiring capacitances below come from that run, on the extracted layout:
 
-| Cell | Size (um) | Area (um2) | Devices | Wiring capacitance (fF) |
-|---|---|---|---|---|
-| tgate | 13.7 x 29.6 | 405 | 4 | 20.9 |
-| tgate_small | 13.7 x 24.0 | 328 | 4 | 15.4 |
-| bias | 61.7 x 69.2 | 4,270 | 17 | 169 |
+| Cell | Size (um) | Area (um2) | Devices | Wiring capacitance (fF) | a to b (fF) |
+|---|---|---|---|---|---|
+| tgate | 14.0 x 22.6 | 317 | 4 | 16.9 | 1.09 |
+| tgate_small | 14.0 x 17.0 | 238 | 4 | 12.7 | 0.27 |
+| bias | 61.7 x 69.2 | 4,270 | 17 | 169 | |
 
-The bias lines vb1, vb2 and vb3 carry 39.9, 40.2 and 35.7 fF of wiring, within 5 fF of each other and against 0.6 pF of decoupling each. Neighbouring lines couple by 11.9 fF (vb1 to vb2) and 11.0 fF (vb2 to vb3), under 2% of that decoupling. In tgate, side b (the dummies' side) carries 9.8 fF and side a 7.0 fF.
+The bias lines vb1, vb2 and vb3 carry 39.9, 40.2 and 35.7 fF of wiring, within 5 fF of each other and against 0.6 pF of decoupling each. Neighbouring lines couple by 11.9 fF (vb1 to vb2) and 11.0 fF (vb2 to vb3), under 2% of that decoupling. In tgate, side b (the dummies' side) carries 5.9 fF and side a 3.6 fF. What is left of the a to b coupling lies inside the devices, where the drain and source strips of each switch face each other 0.38 um apart.
 
 The same run judges core_phase_margin with all four cells extracted. ota_loop gives:
 
@@ -66,6 +66,8 @@ The same run judges core_phase_margin with all four cells extracted. ota_loop gi
 | typical | 92.4 | 2.25 | 91.9 |
 | slow_cold | 93.7 | 2.47 | 93.0 |
 | fast_hot | 91.4 | 2.22 | 91.1 |
+
+The run of commit eaec56d, with the earlier gates, gave the same margins to 0.1 deg.
 
 The filter's loop bench with all four cells extracted, in their first drawing (`signoff sim signoff/spodix.toml loop --corner CORNER`, commit 6132659), gives:
 
@@ -85,8 +87,13 @@ The 1 kHz tone at typical (`signoff sim signoff/spodix.toml tone_1k --corner typ
 | commit 6132659, only the OTA extracted | -3.05 | 32.7 | +0.74 |
 | commit 6132659, every cell from its schematic | -3.04 | 32.7 | +0.67 |
 | commit eaec56d, all four cells extracted, gates redrawn | -3.48 | 32.7 | +2.01 |
+| commit f497046, all four cells extracted, gates strapped sideways | -3.11 | 32.7 | -0.82 |
 
-**Coupling across the open plate switch cost 0.75 dB at 1 kHz.** With the first drawn tgate_small the 1 kHz gain at typical fell from -3.05 dB to -3.80 dB, outside the -3.5 to -2.5 dB of the specification. The tone with only tgate_small and the OTA extracted gave -3.78 dB on the same commit, so the bias cell and tgate moved it by no more than 0.03 dB. The cause is the 4.0 fF of wiring between a and b, across a switch that is open while its plate floats, which most likely lets each OTA output step reach the held charge. With that one capacitor taken out of the extracted netlist by hand and the deck rerun, the gain was -3.05 dB again. The a and b trunks sat side by side and the a and b tracks ran 0.7 um apart. The gates now have vss, on, onb and vdd between the a and b trunks and tracks at twice the pitch, which brings the coupling down to 2.2 fF in tgate_small and 3.6 fF in tgate (from 5.7 fF). The rest comes from the drain and source stubs of each device, which climb side by side to the channel above. With the redrawn gates the gain is -3.48 dB, inside the limit by only 0.02 dB, and the tone's output offset moved from +0.67 mV on the schematic to +2.01 mV. Taking the a and b stubs out of each device on opposite sides, so that a and b share no channel, is the next step to try and has not been drawn yet.
+The same tone at fast_hot on commit f497046 (`--corner fast_hot`, all four cells extracted) gives -3.35 dB, 34.2 uA and an output offset of -0.79 mV.
+
+**Coupling across the open plate switch cost 0.75 dB at 1 kHz.** With the first drawn tgate_small the 1 kHz gain at typical fell from -3.05 dB to -3.80 dB, outside the -3.5 to -2.5 dB of the specification. The tone with only tgate_small and the OTA extracted gave -3.78 dB on the same commit, so the bias cell and tgate moved it by no more than 0.03 dB. The cause is the 4.0 fF of wiring between a and b, across a switch that is open while its plate floats, which most likely lets each OTA output step reach the held charge. With that one capacitor taken out of the extracted netlist by hand and the deck rerun, the gain was -3.05 dB again. The a and b trunks sat side by side and the a and b tracks ran 0.7 um apart. The gates now have vss, on, onb and vdd between the a and b trunks and tracks at twice the pitch, which brings the coupling down to 2.2 fF in tgate_small and 3.6 fF in tgate (from 5.7 fF). The rest comes from the drain and source stubs of each device, which climb side by side to the channel above. With those gates the gain was -3.48 dB, inside the limit by only 0.02 dB, and the tone's output offset moved from +0.67 mV on the schematic to +2.01 mV. a and b now leave each switch on opposite sides, on Metal2 straps to trunks on opposite sides of the cell, and Via1 covers 30% of each strip. That brings the coupling down to 0.27 fF in tgate_small and 1.09 fF in tgate, all of it inside the devices, and the gain at typical back to -3.11 dB.
+
+**A Metal2 notch under the b strap.** The first strapped tgate_small ran the NMOS row's b strap at the height of the switch's strip, which lies 0.19 um below the dummy's, so the strap passed 0.05 um above the dummy's gate contact (M2.b). Each strap now runs at the highest strip centre of its net in the row, which keeps it clear of every gate contact below.
 
 ## Switches and clocks
 
