@@ -37,11 +37,63 @@ The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk
 
 The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (the same run, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics). The 1 kHz tone at typical on the extracted core gives -3.11 dB, a supply current of 32.7 uA and an output offset of -0.13 mV, against -3.10 dB and 32.7 uA on the schematic (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit ecf0270).
 
-Note that signoff holds core_phase_margin on the schematic as long as the bench's tgate and bias cells have no layout, so the row stays open although the OTA itself is extracted.
+The figures above were taken with the bench's gates and bias cell still simulated from their schematics. Now that those cells are drawn, signoff judges core_phase_margin with every cell of the bench extracted (see Gate and bias layouts).
 
 **The kit's device generators broke the KLayout deck.** The first drawn core had 260 markers in eight rules. The gate contact sat too close to the drain and source contacts of the 0.13 um devices (M1.b, M2.b, V1.b), the guard ring was within 0.3 um of the gate once the top gate contact was left out (pSD.i, pSD.j, M1.e), the Metal1 of the 0.15 and 0.3 um wide strips was under the area rule (M1.d), and the wells of neighbouring PMOS devices were 0.08 um apart (NW.b). The script now passes gate_to_polycont = 0.36 um and a guard distance of 0.4 um (0.7 um for devices under 0.5 um wide) to the generator, widens the Metal1 of narrow strips and leaves 1.8 um between PMOS devices, and the deck finds nothing.
 
 **plot pnm drew an empty picture.** Under `magic -dnull` no display styles are loaded, so `plot pnm` wrote a white image. layout/picture.tcl therefore flattens the cell and paints its layers itself before the PNG is written with tcllib's png package.
+
+## Gate and bias layouts
+
+The transmission gates and the bias cell are drawn in the same way as the OTA core, by layout/tgate.tcl, layout/tgate_small.tcl and layout/bias.tcl. The placement and channel routing of the OTA script now sit in layout/devices.tcl, which all four scripts source, and `make layout` builds every cell. Each script works in a folder of its own (build/layout/CELL/) and writes build/layout/CELL.gds, because it empties that folder before it starts. Every port is labelled on its Metal4 trunk with the schematic's name.
+
+Each gate has its NMOS switch and dummy (M1, M3) in a row over vss and its PMOS switch and dummy (M2, M4) in a row over vdd. The gates' drains and sources do not climb to a channel as in the OTA. Side a leaves each switch on the left, on a Metal2 strap to a Metal4 trunk left of the rows, and side b leaves on the right, on a Metal2 strap over the dummy to the first trunk of the field. Only the gate contacts drop to channels below the rows. No a and b wires run side by side or on top of each other outside the devices, so no shield is needed between them. The devices of the gates take Via1 on 30% of each strip, where the OTA and bias devices take it on the whole strip. The bias cell has three rows: the 2/2 um lower devices, the 8/1 um upper devices and the four 4/2 um PMOS devices. Every NMOS is one finger of the OTA sinks' own unit, so that the mirror ratios hold, and the reference, the PMOS copy and the three lines stand in columns, so that the lines are drawn alike. The three 20 x 20 um decoupling capacitors CD1 to CD3 are stacked right of the trunks. Each bottom plate is fed from vss on a Metal5 strip, and each top plate by TopMetal1 from a TopVia1 on a Metal5 island at its line's trunk. Both feeds pass above the Metal3 tracks of the trunk field, so they need no free band as the OTA's feeds do. doc/tgate_layout.png, doc/tgate_small_layout.png and doc/bias_layout.png show the cells (`make picture`).
+
+`signoff run signoff/spodix_ota.toml` on commit f497046 finds no violation in the kit's KLayout deck in any of the four cells, matches all four in LVS, still catches the planted lvs_finger fault and ends in SIGNOFF PASS. The sizes and wiring capacitances below come from that run, on the extracted layout:
+
+| Cell | Size (um) | Area (um2) | Devices | Wiring capacitance (fF) | a to b (fF) |
+|---|---|---|---|---|---|
+| tgate | 14.0 x 22.6 | 317 | 4 | 16.9 | 1.09 |
+| tgate_small | 14.0 x 17.0 | 238 | 4 | 12.7 | 0.27 |
+| bias | 61.7 x 69.2 | 4,270 | 17 | 169 | |
+
+The bias lines vb1, vb2 and vb3 carry 39.9, 40.2 and 35.7 fF of wiring, within 5 fF of each other and against 0.6 pF of decoupling each. Neighbouring lines couple by 11.9 fF (vb1 to vb2) and 11.0 fF (vb2 to vb3), under 2% of that decoupling. In tgate, side b (the dummies' side) carries 5.9 fF and side a 3.6 fF. What is left of the a to b coupling lies inside the devices, where the drain and source strips of each switch face each other 0.38 um apart.
+
+The same run judges core_phase_margin with all four cells extracted. ota_loop gives:
+
+| Corner | Phase margin (deg) | Crossover (MHz) | Gates and bias from their schematics, commit 27be4dd (deg) |
+|---|---|---|---|
+| typical | 92.4 | 2.25 | 91.9 |
+| slow_cold | 93.7 | 2.47 | 93.0 |
+| fast_hot | 91.4 | 2.22 | 91.1 |
+
+The run of commit eaec56d, with the earlier gates, gave the same margins to 0.1 deg.
+
+The filter's loop bench with all four cells extracted, in their first drawing (`signoff sim signoff/spodix.toml loop --corner CORNER`, commit 6132659), gives:
+
+| Corner | Lowest phase margin (deg) | Where | Crossover (MHz) | OTA3 in phase 1 (deg) |
+|---|---|---|---|---|
+| typical | 92.5 | OTA1, phase 2 | 5.98 | 92.6 at 2.13 MHz |
+| slow_cold | 77.9 | OTA1, phase 2 | 5.02 | 94.6 at 2.32 MHz |
+| fast_hot | 91.8 | OTA3, phase 1 | 2.11 | 91.8 at 2.11 MHz |
+
+The phase-2 margins at slow_cold are well below the 92.4 deg that the CI run of commit d962ca7 gave at every corner on the schematic. The same bench at slow_cold on commit 6132659 gives 80.0 deg with every cell from its schematic and 78.5 deg with only the OTA extracted, so most of the loss most likely came with the quarter-size reset switches (34 kOhm at vcm at slow_cold), and the drawn gates and bias cell add 0.6 deg.
+
+The 1 kHz tone at typical (`signoff sim signoff/spodix.toml tone_1k --corner typical`, clkgen and comparator from their schematics) gives:
+
+| Run | gain_db (dB) | idd_ua (uA) | Output offset (mV) |
+|---|---|---|---|
+| commit 6132659, all four cells extracted | -3.80 | 32.7 | -1.14 |
+| commit 6132659, only the OTA extracted | -3.05 | 32.7 | +0.74 |
+| commit 6132659, every cell from its schematic | -3.04 | 32.7 | +0.67 |
+| commit eaec56d, all four cells extracted, gates redrawn | -3.48 | 32.7 | +2.01 |
+| commit f497046, all four cells extracted, gates strapped sideways | -3.11 | 32.7 | -0.82 |
+
+The same tone at fast_hot on commit f497046 (`--corner fast_hot`, all four cells extracted) gives -3.35 dB, 34.2 uA and an output offset of -0.79 mV.
+
+**Coupling across the open plate switch cost 0.75 dB at 1 kHz.** With the first drawn tgate_small the 1 kHz gain at typical fell from -3.05 dB to -3.80 dB, outside the -3.5 to -2.5 dB of the specification. The tone with only tgate_small and the OTA extracted gave -3.78 dB on the same commit, so the bias cell and tgate moved it by no more than 0.03 dB. The cause is the 4.0 fF of wiring between a and b, across a switch that is open while its plate floats, which most likely lets each OTA output step reach the held charge. With that one capacitor taken out of the extracted netlist by hand and the deck rerun, the gain was -3.05 dB again. The a and b trunks sat side by side and the a and b tracks ran 0.7 um apart. The gates now have vss, on, onb and vdd between the a and b trunks and tracks at twice the pitch, which brings the coupling down to 2.2 fF in tgate_small and 3.6 fF in tgate (from 5.7 fF). The rest comes from the drain and source stubs of each device, which climb side by side to the channel above. With those gates the gain was -3.48 dB, inside the limit by only 0.02 dB, and the tone's output offset moved from +0.67 mV on the schematic to +2.01 mV. a and b now leave each switch on opposite sides, on Metal2 straps to trunks on opposite sides of the cell, and Via1 covers 30% of each strip. That brings the coupling down to 0.27 fF in tgate_small and 1.09 fF in tgate, all of it inside the devices, and the gain at typical back to -3.11 dB.
+
+**A Metal2 notch under the b strap.** The first strapped tgate_small ran the NMOS row's b strap at the height of the switch's strip, which lies 0.19 um below the dummy's, so the strap passed 0.05 um above the dummy's gate contact (M2.b). Each strap now runs at the highest strip centre of its net in the row, which keeps it clear of every gate contact below.
 
 ## Switches and clocks
 
@@ -110,6 +162,22 @@ Without dummies the injected charge lifts the gain by 1 dB. The input plates hol
 **Offsets read inside the ringing of the slowest poles.** The first trim bench averaged the output over a few periods while the filter still rang from power-up or from the search, so neither offset was a settled value. Each window is now fitted with a constant and the decaying modes at the prototype's poles, and the constant is reported with its standard error. A fit whose residual or standard error exceeds the window's tolerance fails the run.
 
 **Output read on the ADC clock's edge.** The benches read out at the falling mid-supply crossing of the ADC clock. That clock has 2 ns edges, so the ADC switch's gates start to move 1 ns before the crossing, and their kick lifts out by up to 17 mV within 0.3 ns (an 18-period copy of the trim run at typical, mismatch sample 6, schematic). Interpolation between time points then placed each reading somewhere on that slope, so every sample carried 0.3 to 3 mV of error that changed from period to period and with the time step. This made the trimmed offset look like 4.0 mV at typical with mismatch off, and at fast_hot the fitted windows were refused with standard errors of 0.6 to 1.2 mV. The output is now read 2 ns before the crossing, where it is flat. On the same waveforms of commit 3b1cd96 the settled offset with mismatch off is then 0.20 mV (typical), 0.31 mV (slow_cold) and -0.22 mV (fast_hot), the standard errors fall to 0.15 mV or less, and the two windows after done agree within 0.081 mV over the 30 runs with mismatch in CI. The earlier reading that charge on VG3 set an offset of 4 to 14 mV came from this error together with the first clock generator. With mismatch off, no corner is now above 1.5 mV, so OTA3's reset switch and Cf3 were left as they are.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block once at four corners outside the signed-off three: ff at 85 C and 1.08 V (ff_hot_low), ss at -40 C and 1.32 V (ss_cold_high), and the passives against the transistors, ff at 85 C and 1.32 V with wcs capacitors and resistors (ff_slow_passives) and ss at -40 C and 1.08 V with bcs ones (ss_fast_passives). clkgen, loop and tone_1k run without mismatch and trim with mismatch samples 1 and 2, and the filter's rows judge what they print. On commit d291137 (extracted OTA, the other cells from their schematics) every row was met:
+
+| Row | Limit | ff_hot_low | ss_cold_high | ff_slow_passives | ss_fast_passives |
+|---|---|---|---|---|---|
+| Gain at 1 kHz | -3.5 to -2.5 dB | -3.19 dB | -3.03 dB | -3.27 dB | -3.01 dB |
+| Trimmed offset, 2 samples | -3 to 3 mV | within 0.13 to 1.37 mV over the 8 runs | | | |
+| Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | 24.25 |
+| Phase margin | 55 deg or more | 91.7 deg or more | 92.1 deg or more | 93.1 deg or more | 75.7 deg |
+| Supply current | 70 uA or less | 33.4 uA | 47.1 uA | 34.3 uA | 31.6 uA |
+| Clock gap | 5 to 20 ns | 9.27 to 16.51 ns | 5.10 to 10.25 ns | 7.10 to 12.07 ns | 7.41 to 15.64 ns |
+| Clock advance | 1 ns or more | 3.44 ns | 2.10 ns | 2.60 ns | 2.93 ns |
+
+The clock gap after phase 1 at ss_cold_high, 5.10 ns, is the closest figure to its limit. The lowest phase margin is OTA1 in phase 2 at ss_fast_passives, where the quarter-size reset switch is slowest. The first `make crossings` on commit 7c4d10e ran at xtrtol = 7, and one trim run stopped (see Simulation). In that run the untrimmed window of both ss_cold_high trim runs also moved in steps of 0.5 to 0.9 mV between periods, so its fit was refused. The run of commit d291137 at xtrtol = 3 fitted all eight untrimmed windows (-4.92 to 3.73 mV).
 
 ## Simulation
 
