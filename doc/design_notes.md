@@ -172,7 +172,7 @@ Without dummies the injected charge lifts the gain by 1 dB. The input plates hol
 | Gain at 1 kHz | -3.5 to -2.5 dB | -3.19 dB | -3.03 dB | -3.27 dB | -3.01 dB |
 | Trimmed offset, 2 samples | -3 to 3 mV | within 0.13 to 1.37 mV over the 8 runs | | | |
 | Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | 24.25 |
-| Phase margin | 55 deg or more | 91.7 deg or more | 92.1 deg or more | 93.1 deg or more | 75.7 deg |
+| Phase margin | 55 deg or more | 91.7 deg or more | 92.1 deg or more | 93.1 deg or more | 75.7 deg or more |
 | Supply current | 70 uA or less | 33.4 uA | 47.1 uA | 34.3 uA | 31.6 uA |
 | Clock gap | 5 to 20 ns | 9.27 to 16.51 ns | 5.10 to 10.25 ns | 7.10 to 12.07 ns | 7.41 to 15.64 ns |
 | Clock advance | 1 ns or more | 3.44 ns | 2.10 ns | 2.60 ns | 2.93 ns |
