@@ -26,17 +26,8 @@ place_rows {
         {MP3 pmos 4 2 1 vb3 pgate vdd}}
 }
 
-# Give each net a trunk, with the capacitor nets rightmost
-set nets [row_nets]
-foreach net {vb1 vb2 vb3 vss} {
-    set nets [lsearch -all -inline -not -exact $nets $net]
-    lappend nets $net
-}
-set trunks_right [trunks $nets]
-
-puts "routing [llength $nets] nets"
-route_rows
-bulk_rails
+# Route the rows to trunks, capacitor nets rightmost
+lassign [route_to_trunks {vb1 vb2 vb3 vss}] nets trunks_right
 
 # Stack the decoupling capacitors right of the trunks
 # Both feeds run on Metal5 and TopMetal1, above the Metal3 tracks that end at each trunk.

@@ -346,3 +346,44 @@ proc route_gates {} {
         channel [dict get $r down] [expr {[dict get $r bottom] - $channel_margin}] -1
     }
 }
+
+# Give each net of the rows a trunk, the given nets rightmost, and route the rows
+proc route_to_trunks {rightmost} {
+    set nets [row_nets]
+    foreach net $rightmost {
+        set nets [lsearch -all -inline -not -exact $nets $net]
+        lappend nets $net
+    }
+    set right [trunks $nets]
+
+    puts "routing [llength $nets] nets"
+    route_rows
+    bulk_rails
+    return [list $nets $right]
+}
+
+# Draw a transmission gate with half-width dummies on b
+# a is strapped out to the left and b to the right, so that they share no channel.
+proc draw_tgate {cell nmos_width nmos_dummy pmos_width pmos_dummy} {
+    global climb
+    set climb 0
+    start_cell $cell
+
+    # Place the NMOS pair over vss and the PMOS pair over vdd
+    place_rows [list \
+        vss [list [list M1 nmos $nmos_width 0.3 1 a on b] [list M3 nmos $nmos_dummy 0.3 1 b onb b]] \
+        vdd [list [list M2 pmos $pmos_width 0.2 1 a onb b] [list M4 pmos $pmos_dummy 0.2 1 b on b]]]
+
+    # Put a left of the rows and b first in the field on the right
+    set nets {b vss on onb vdd}
+    trunks $nets
+    left_trunk a -1.5
+    lappend nets a
+
+    # Route and write the cell
+    route_gates
+    side_straps
+    bulk_rails
+    draw_trunks $nets {a b on onb vdd vss}
+    finish_cell $cell
+}

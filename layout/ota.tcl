@@ -61,18 +61,9 @@ for {set bit 0} {$bit < 6} {incr bit} {
 }
 lappend layout_rows vdd $pmos
 
-# Place the rows and give each net a trunk, capacitor nets rightmost
+# Place the rows and route them to trunks, capacitor nets rightmost
 place_rows $layout_rows
-set nets [row_nets]
-foreach net {mid_p out} {
-    set nets [lsearch -all -inline -not -exact $nets $net]
-    lappend nets $net
-}
-set trunks_right [trunks $nets]
-
-puts "routing [llength $nets] nets"
-route_rows
-bulk_rails
+lassign [route_to_trunks {mid_p out}] nets trunks_right
 
 # Miller capacitor right of the trunks, bottom plate on out, top plate on mid_p
 # Both feeds cross the trunks inside the first row's band, where no track runs.
