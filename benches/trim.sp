@@ -16,11 +16,12 @@ Spodix start-up trim
 + v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 
-* Cap the step at 100 ns
+* Cap the step at 50 ns
 * An OTA under trim ramps open loop into a supply rail. A longer step across that
 * corner lets the Newton iterates run far past the supplies until the PSP model
-* returns NaN, and ngspice starts every shorter retry from that NaN.
-.tran 1u {tstop} 0 0.1u
+* returns NaN, and ngspice starts every shorter retry from that NaN. A 100 ns cap
+* still stopped 2 of 30 runs at fast_hot, on clk edges.
+.tran 1u {tstop} 0 0.05u
 
 .control
 run
