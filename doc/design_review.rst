@@ -71,12 +71,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With ideal phases the first filter gave -3.08 dB at 1 kHz and +0.9 mV at y3. With the first clock generator it gave -2.51 dB and -11.4 mV and rang at abs(z) = 0.951, because the input switches' kick moved the OTA outputs while the plates still sampled them.
      - Serious
      - An advanced phase opens the five plate switches and the out switch, the input-branch switches open one advance later, and phase 2 follows one gap after them. Each phase and its complement come from one node through matched drivers.
-     - clkgen at every corner (the .ci/run of commit d962ca7 on a clean clone): advance 3.54 to 4.93 ns, complement skew -68 to +39 ps. tone_1k at -3.10 dB (typical, met) and -2.98 dB (slow_cold), -4.08 dB at fast_hot (missed, listed with its likely cause). tone_4k at -36.96 to -37.02 dB at the three corners.
+     - clkgen at every corner (the .ci/run of commit c7a27ef on a clean clone, the delayed-clock generator of commit 5fb847c): advance 2.53 to 2.73 ns, complement skew -53 to +63 ps. tone_1k at -3.11 dB (typical), -3.08 dB (slow_cold) and -3.35 dB (fast_hot), all met, after the quarter-size gates cured the fast_hot loss (see the design notes, Filter response). tone_4k at -37.04 to -37.10 dB at the three corners.
    * - R12
      - 6.2 s of CPU a clock period at reltol 1e-3, mostly in the clock generator's slow ramps, and 7 of 37 runs stopped with 'timestep too small'.
      - Serious
      - The clock generator uses gate delays only, the comparator strobes only during the search, every bench runs at reltol 1e-3 without breakpoint sources, and the trim bench caps its step at 100 ns, because a longer step across an OTA's rail sends the PSP iterates to NaN (see the design notes).
-     - ``make speed``: 4.49 s a period against 8.97 s at commit 18d141a, a ratio of 0.50 against the aim of 0.25, listed. No run stopped in the .ci/run of commit d962ca7 on a clean clone. The table of each bench's periods, runs and CPU time is in the design notes.
+     - ``make speed``: 4.49 s a period against 8.97 s at commit 18d141a (ratio 0.50) with the first repaired generator, 4.30 s against 10.14 s (0.42) with the delayed-clock generator of commit 5fb847c, and 5.36 s against 10.28 s (0.52) once the tone benches and the slice were capped at 100 ns (commit 55411f5), against the aim of 0.25, listed. An ideal clock generator would still leave about 0.24. In the .ci/run of commit c7a27ef, 2 of the 30 trim runs stopped on clk edges at fast_hot, and the trim bench now caps its step at 50 ns (see the design notes, Simulation).
    * - R13
      - The untrimmed offset was read during the power-up transient, and the trimmed one inside the ringing 16 to 20 periods after done.
      - Serious
@@ -100,17 +100,17 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R17
      - signoff/pending quoted a 60-minute CI bound, the README marked phase margin met, and the crossings were neither run nor listed.
      - Minor
-     - signoff/pending gives the 30-minute aim, the README says phase margin is met on the schematic, and the crossings stand in signoff/pending.
+     - signoff/pending gives the 30-minute aim, the README gives phase margin on the extracted cells, and the crossings run in ``make crossings``, whose figures are in the design notes.
      - signoff/pending and the README.
    * - R18
      - The bench's ADC switch opened one gate after the falling clk edge, before the plate and out switches, so its charge reached y3 while f33 still sampled.
      - Serious
      - The out switch opens on the advanced phase, the benches delay the ADC clock by 10 ns, and the README asks for at least 2 ns.
-     - clkgen: the advanced phase crosses mid-supply 0.53 to 1.24 ns after the falling clk edge. tone_1k and tone_4k as for R11.
+     - clkgen with the delayed-clock generator: the advanced phase is fully off 0.8 to 1.6 ns after the falling clk edge crosses mid-supply (``signoff sim`` of commit 5fb847c at the three corners). tone_1k and tone_4k as for R11.
    * - R19
      - The plan's 50 to 200 ns gap forced slow ramps on a starved device and a MIM capacitor.
      - Serious
      - Gaps of about 10 ns from gate delays, and run, ramp and sel launched on the falling edge and retimed by latches that are transparent in phase 2.
-     - clkgen at every corner (the .ci/run of commit d962ca7 on a clean clone): gaps of 9.48 to 11.16 ns, and a run change in the middle of phase 1 reaching OTA2's reset 14.6 to 18.2 ns after the next falling clk edge. The trim bench's output 1 period after done is printed as out_after_done_mv.
+     - clkgen at every corner (the .ci/run of commit c7a27ef on a clean clone): gaps of 7.00 to 15.58 ns, and a run change in the middle of phase 1 reaching the resets 10.8 to 12.4 ns after the next falling clk edge. At the crossings the smallest gap is 5.10 ns (ss at -40 C and 1.32 V, ``make crossings`` of commit d291137). The trim bench's output 1 period after done is printed as out_after_done_mv.
 
 The parts of R1 and R2 that belong to the model (sweeps of OTA gain, gain-bandwidth and mismatch for the chosen set) are not yet run, because the model is not built yet.

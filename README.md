@@ -41,21 +41,21 @@ While rst_n is low the filter runs with every trim code at mid-scale. After rst_
 
 ## Results
 
-All figures below come from the schematic (transistors with estimated wire loads), with the trim logic in d_cosim, as printed by `signoff run signoff/spodix.toml` in the .ci/run of commit d962ca7 on a clean clone. No block has been drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The figures below were printed by `signoff run signoff/spodix.toml` in the .ci/run of commit c7a27ef on a clean clone. The OTA, tgate, tgate_small and bias cells are simulated from their extracted layouts, and the clock generator, the comparator and the kit inverters from their schematics, with the trim logic in d_cosim. signoff calls a row "on the schematic" when any cell of its bench is a schematic, so only the phase margin counts as extracted. That run failed because 2 of the 30 trim runs stopped at fast_hot (samples 4 and 8) and the planted fault's patch no longer applied. Both are mended in commit 25a7293, whose .ci/run had not ended when this was written. The model does not exist yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | -3.5 to -2.5 dB | -3.10 dB | -2.98 dB | -4.08 dB | missed at fast_hot |
-| Gain at 4 kHz | -33 dB or less | -36.96 dB | -37.02 dB | -36.99 dB | met |
-| Trimmed offset, 10 samples a corner | -3 to 3 mV | 0.16 to 2.20 mV | 0.22 to 1.52 mV | -0.33 to 2.09 mV | met |
-| Untrimmed offset (stretch) | none | -1.43 to 7.83 mV | -1.41 to 7.28 mV | -2.05 to 8.72 mV | printed |
+| Gain at 1 kHz | -3.5 to -2.5 dB | -3.11 dB | -3.08 dB | -3.35 dB | met |
+| Gain at 4 kHz | -33 dB or less | -37.05 dB | -37.10 dB | -37.04 dB | met |
+| Trimmed offset, 10 samples a corner | -3 to 3 mV | -1.37 to -0.69 mV | -1.30 to -0.07 mV | -2.14 to -0.64 mV (8 samples) | met where measured |
+| Untrimmed offset (stretch) | none | -6.15 to 2.01 mV | -6.19 to 2.07 mV | -6.06 to 0.77 mV (8 samples) | printed |
 | Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | met |
-| Phase margin, each OTA and phase | 55 degrees or more | 92.9 to 98.9 deg | 93.1 to 97.4 deg | 92.4 to 98.7 deg | met on the schematic |
+| Phase margin, each OTA and phase | 55 degrees or more | | | | 78.0 to 98.0 deg over the three corners, extracted |
 | Supply current | 70 uA or less | 32.7 uA | | | met |
-| Clock gap (own row) | 5 to 20 ns | 9.91 to 9.97 ns | 10.98 to 11.16 ns | 9.48 to 9.59 ns | met |
-| Clock advance (own row) | 1 ns or more | 3.97 ns | 4.93 ns | 3.54 ns | met |
+| Clock gap (own row) | 5 to 20 ns | | | | 7.00 to 15.58 ns over the three corners |
+| Clock advance (own row) | 1 ns or more | | | | 2.53 to 2.73 ns over the three corners |
 
-The lowest phase margin is OTA3 in phase 1 with the 2 pF ADC load at every corner. The specification asks for phase margin on the extracted layout, so that row is not closed until the OTA core is drawn. The 1 kHz gain at fast_hot is 0.58 dB low, most likely from the open plate switches' subthreshold conduction at ff and 85 C (see the design notes, Filter response). Rows that are not met or not built yet are listed, with their reasons, in signoff/pending.
+The lowest phase margin is OTA1 in phase 2 at slow_cold, where the quarter-size reset switch of tgate_small adds its pole. The drawn OTA core's own row, core_phase_margin, gives 92.4, 93.7 and 91.4 deg at typical, slow_cold and fast_hot on the extracted cells (`signoff run signoff/spodix_ota.toml` of commit f497046). The crossings of the supply, temperature and passive ranges are in the design notes (`make crossings`). Rows that are not met or not built yet are listed, with their reasons, in signoff/pending.
 
 ## Set-up
 

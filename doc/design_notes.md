@@ -218,4 +218,6 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **xtrtol = 7 stopped a trim run.** ngspice sets the truncation tolerance of a circuit with XSPICE devices to xtrtol, 3 here, against its default of 7 for analog circuits. With xtrtol = 7, tone_1k at typical gave -3.0514 dB against -3.0549 dB with 3, and -3.2976 dB at fast_hot against -3.3017 dB, and a 20-period speed slice took 101 s against 123 s (both capped) and 78 s uncapped (copies of commit abc6ab5, schematic cells with the extracted OTA). But the first `make crossings` (commit 7c4d10e, xtrtol = 7) stopped the trim run at ff_slow_passives, mismatch sample 2, at 688.013 us, on a falling clk edge, with a step of 1.25e-19 s. A copy of that deck stops there every time with xtrtol = 7 and runs through with 5 and with 3. Every configuration therefore stays at xtrtol = 3.
 
-**CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores: 30 minutes for the rows, 9 minutes for the planted fault's tone run, and the build and unit tests. It used 13,381 s of CPU time (user and system, from /usr/bin/time), so it meets the 60-minute bound but not the 30-minute aim, and on 2 cores it would need about 112 minutes, over the 10,000 s that keeps it safely within 120. Both stand in signoff/pending. The first .ci/run of this state, on commit 458394a, took 40.4 minutes and 14,139 s and failed only because the pending list kept a row for the stretch row passband_deviation, which signoff does not fail when it is not measured.
+**CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores and 13,381 s of CPU time (user and system, from /usr/bin/time). The .ci/run of commit c7a27ef, with the drawn cells, the quarter-size gates and the 100 ns cap on every transient bench, failed after 43.5 minutes and 19,288 s of CPU time, before the planted fault's tone run and the OTA core's configuration. Both runs are over the 30-minute aim and the 10,000 s that would let CI finish within 120 minutes on 2 cores, and both stand in signoff/pending.
+
+**Trim runs stopped on clk edges.** In the .ci/run of commit c7a27ef, trim at fast_hot stopped in mismatch samples 4 and 8, at 873.247 us (a falling clk edge in the search) and at 13.394 us (just after the first rising edge), each with a step of 1.25e-19 s, under the 100 ns cap. Copies of both decks cut to 35 periods stopped again with maxord = 2, and ran through with a 50 ns cap, with xtrtol = 2 and with reltol = 5e-4. The trim bench now caps its step at 50 ns, the smallest change that keeps to the cure of the earlier stops. The same run refused the planted fault self_loop_phase, because its patch still named the full tgate on the self-loop switch. The patch now names tgate_small.
