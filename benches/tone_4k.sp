@@ -5,7 +5,7 @@ Spodix 4 kHz tone
 .include harness.spice
 
 .save v(out) v(clk_adc) v(vcm) v(done) v(rst_n) i(vvdd)
-* Cap the step at 100 ns, as in the trim bench
+* Cap the step at 100 ns
 * The trim search at the start ramps each OTA open loop into a rail, where a
 * longer step can leave the PSP model at NaN.
 .tran 1u {tstop} 0 0.1u
