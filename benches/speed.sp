@@ -5,10 +5,8 @@ Spodix 20-period slice of the 1 kHz tone
 .include harness.spice
 
 .save v(out)
-* Cap the step at 100 ns
-* The trim search at the start ramps each OTA open loop into a rail, where a
-* longer step can leave the PSP model at NaN.
-.tran 1u {tstop} 0 0.1u
+* The harness's step limiter guards the trim search at the start
+.tran 1u {tstop}
 
 .control
 run

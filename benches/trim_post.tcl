@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] .. scripts ladder.tcl]
 # runs cannot afford. The untrimmed window is looser, because the filter still rings
 # from power-up there.
 measure::print [measure::trim_figures [file join $env(SIGNOFF_DIR) trim.dat] {
-    offset_before_mv {release -16 16 3 0.5}
-    offset_mv {done 2 16 3 0.3}
-    offset_late_mv {done 6 12 3 0.3}
+    offset_before_mv {release -8 8 3 0.5}
+    offset_mv {done 2 10 3 0.3}
+    offset_late_mv {done 4 8 3 0.3}
 } 3 0.3 [ladder::poles $ladder::prototype_den]]

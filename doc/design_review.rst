@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R12
      - 6.2 s of CPU a clock period at reltol 1e-3, mostly in the clock generator's slow ramps, and 7 of 37 runs stopped with 'timestep too small'.
      - Serious
-     - The clock generator uses gate delays only, the comparator strobes only during the search, every bench runs at reltol 1e-3 without breakpoint sources, and the trim bench caps its step at 100 ns, because a longer step across an OTA's rail sends the PSP iterates to NaN (see the design notes).
-     - ``make speed``: 4.49 s a period against 8.97 s at commit 18d141a (ratio 0.50) with the first repaired generator, 4.30 s against 10.14 s (0.42) with the delayed-clock generator of commit 5fb847c, and 5.36 s against 10.28 s (0.52) once the tone benches and the slice were capped at 100 ns (commit 55411f5), against the aim of 0.25, listed. An ideal clock generator would still leave about 0.24. In the .ci/run of commit c7a27ef, 2 of the 30 trim runs stopped on clk edges at fast_hot, and the trim bench now caps its step at 50 ns (see the design notes, Simulation).
+     - The clock generator uses gate delays only, and its delay inverters keep a static gate on their long devices, whose switched channels had kicked the delay nodes 0.9 V past the rails at every edge. The comparator strobes only during the search, every bench runs at reltol 1e-3 without breakpoint sources, a step limiter in the harness holds the step near 50 ns in phase 1 of the search only, the tone benches hold the trim in reset and fit the tone with the decaying modes, and the trim bench runs 47 periods (see the design notes, Simulation).
+     - ``make speed``: 4.49 s a period against 8.97 s at commit 18d141a (ratio 0.50) with the first repaired generator, 4.30 s against 10.14 s (0.42) with the delayed-clock generator of commit 5fb847c, and 5.36 s against 10.28 s (0.52) once the tone benches and the slice were capped at 100 ns (commit 55411f5), against the aim of 0.25, listed. An ideal clock generator would still leave about 0.24. In the .ci/run of commit c7a27ef, 2 of the 30 trim runs stopped on clk edges at fast_hot; with the step limiter and the earlier clock generator 4 of 25 stopped, 5 to 15 ns after clk edges, which the delay-node repair addresses (see the design notes, Simulation).
    * - R13
      - The untrimmed offset was read during the power-up transient, and the trimmed one inside the ringing 16 to 20 periods after done.
      - Serious

@@ -166,19 +166,31 @@ proc measure::first_rise {times values level what} {
     lindex $found 0
 }
 
-# Gain of a tone: sine fit of the samples taken settle seconds after done
-proc measure::tone_figures {path frequency amplitude settle} {
+# Gain of a tone: sine fit of the samples taken settle seconds after the reference, which
+# is done (its rising edge) or start (the first time point). With poles, the fit also
+# takes the filter's free response at those poles, so that it may start while the
+# filter still rings from the start of the run.
+proc measure::tone_figures {path frequency amplitude settle {poles {}} {reference done}} {
+    if {$reference ni {done start}} { error "the tone's reference is done or start, not '$reference'" }
     lassign [read_wrdata $path 5] times columns
     lassign $columns out clk vcm done rst_n
     lassign [edges $times $clk] falling period vdd
-    set t_done [first_rise $times $done [expr {$vdd / 2}] done]
+    if {$reference eq "done"} {
+        set t_reference [first_rise $times $done [expr {$vdd / 2}] done]
+    } else {
+        set t_reference [lindex $times 0]
+    }
     set window {}
     foreach t $falling {
-        if {$t >= $t_done + $settle} { lappend window $t }
+        if {$t >= $t_reference + $settle} { lappend window $t }
     }
     if {[llength $window] < 24} { error "only [llength $window] samples after settling; the run is too short" }
     set samples [lmap v [sample $times $out $window] m [sample $times $vcm $window] {expr {$v - $m}}]
-    lassign [sine_fit $window $samples $frequency] fitted phase offset residual
+    if {[llength $poles]} {
+        lassign [tone_at_poles $window $samples $frequency $poles] fitted phase offset residual
+    } else {
+        lassign [sine_fit $window $samples $frequency] fitted phase offset residual
+    }
     dict create gain_db [expr {20.0 * log10($fitted / $amplitude)}] phase_deg $phase \
         offset_mv [expr {1000.0 * $offset}] residual_mv [expr {1000.0 * $residual}] samples [llength $window]
 }
@@ -379,19 +391,14 @@ proc measure::settled_level {values {order 3} {tolerance 0.05}} {
     list [expr {$centre + $scale * [lindex $coefficients end]}] $uncertainty
 }
 
-# Settled level of a record that rings down with known poles, and its standard error.
-# The record is fitted by a constant plus one column for each mode (r^n cos and r^n sin
-# for a complex pair, q^n for a real pole), which is linear and needs only a short
-# record. Poles are {re im}, with a conjugate pair given once or twice. A fit whose
-# residual or standard error exceeds the tolerance is an error, because then the
-# record does not ring with these poles.
-proc measure::level_at_poles {values poles {tolerance 0.05}} {
-    if {![string is double -strict $tolerance] || $tolerance < 0} { error "the tolerance is a number of 0 or more, not '$tolerance'" }
-    set count [llength $values]
+# Columns of the free response at known poles over count samples: r^n cos and r^n sin
+# for a complex pair, q^n for a real pole. Poles are {re im}, with a conjugate pair
+# given once or twice.
+proc measure::pole_columns {poles count} {
     set columns {}
     foreach pole $poles {
         lassign $pole re im
-        if {![string is double -strict $re] || ![string is double -strict $im]} { error "a pole is {re im}, not '$pole'" }
+        if {[llength $pole] != 2 || ![string is double -strict $re] || ![string is double -strict $im]} { error "a pole is {re im}, not '$pole'" }
         if {hypot($re, $im) >= 1.0} { error "the pole $re$im does not decay" }
         if {abs($im) <= 1e-9 * abs($re)} { set im 0.0 }
         if {$im < 0} continue
@@ -406,6 +413,17 @@ proc measure::level_at_poles {values poles {tolerance 0.05}} {
         lappend columns $cosine
         if {$im > 0} { lappend columns $sine }
     }
+    return $columns
+}
+
+# Settled level of a record that rings down with known poles, and its standard error.
+# The record is fitted by a constant plus one column for each mode, which is linear and
+# needs only a short record. A fit whose residual or standard error exceeds the
+# tolerance is an error, because then the record does not ring with these poles.
+proc measure::level_at_poles {values poles {tolerance 0.05}} {
+    if {![string is double -strict $tolerance] || $tolerance < 0} { error "the tolerance is a number of 0 or more, not '$tolerance'" }
+    set count [llength $values]
+    set columns [pole_columns $poles $count]
     set needed [expr {2 * ([llength $columns] + 1)}]
     if {$count < $needed} { error "a fit with [llength $columns] modes needs $needed samples or more, got $count" }
     set fit [least_squares [list {*}$columns [lrepeat $count 1.0]] $values]
@@ -416,6 +434,27 @@ proc measure::level_at_poles {values poles {tolerance 0.05}} {
     if {$rms > $tolerance} { error [format "the record does not ring with the given poles: residual %.3g rms, more than the tolerance of %.3g" $rms $tolerance] }
     if {$uncertainty > $tolerance} { error [format "the fit leaves the level uncertain by %.3g, more than the tolerance of %.3g" $uncertainty $tolerance] }
     list [lindex $coefficients end] $uncertainty
+}
+
+# Tone in a record that still rings with known poles: offset + a cos(wt) + b sin(wt)
+# plus the free response at the poles, one sample a clock period from the first.
+# Returns {amplitude phase_deg offset rms_residual}, as sine_fit does.
+proc measure::tone_at_poles {times values frequency poles} {
+    set count [llength $times]
+    if {$count != [llength $values]} { error "the tone fit needs as many times as values" }
+    if {$frequency <= 0} { error "the tone fit needs a positive frequency" }
+    set modes [pole_columns $poles $count]
+    set needed [expr {2 * ([llength $modes] + 3)}]
+    if {$count < $needed} { error "a tone fit with [llength $modes] modes needs $needed samples or more, got $count" }
+    set w [expr {2 * acos(-1.0) * $frequency}]
+    set cosine [lmap t $times {expr {cos($w * $t)}}]
+    set sine [lmap t $times {expr {sin($w * $t)}}]
+    set fit [least_squares [list {*}$modes $cosine $sine [lrepeat $count 1.0]] $values]
+    if {![llength $fit]} { error "the tone fit is singular: the samples do not span the tone and the modes" }
+    lassign $fit coefficients residual
+    lassign [lrange $coefficients end-2 end] a b offset
+    set rms [expr {sqrt([dot $residual $residual] / $count)}]
+    list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180.0 / acos(-1.0)}] $offset $rms
 }
 
 # Mean of the later half of a record that is flat within the tolerance, and the spread

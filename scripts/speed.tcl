@@ -2,7 +2,7 @@
 # Slice speed against a reference commit
 
 namespace eval speed {
-    variable config signoff/spodix.toml
+    variable config benches/speed.toml
     variable bench speed
     variable corner typical
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -44,18 +44,6 @@ proc speed::seconds_per_period {seconds periods} {
     expr {double($seconds) / $periods}
 }
 
-# [[bench]] table of a sign-off configuration with the given name, or {} if there is none
-proc speed::bench_entry {text name} {
-    set tables [regexp -all -inline -lineanchor {^\[[^\n]*(?:\n(?!\[)[^\n]*)*} $text]
-    foreach table $tables {
-        if {[string match {\[\[bench\]\]*} $table] && [regexp -line "^\\s*name\\s*=\\s*\"$name\"\\s*$" $table]} {
-            regsub {(\n\s*(#[^\n]*)?)*$} $table {} table
-            return $table
-        }
-    }
-    return {}
-}
-
 # The single run.log below a sign-off run folder
 proc speed::run_log {folder} {
     if {![file isdirectory $folder]} { error "no run folder $folder" }
@@ -90,8 +78,8 @@ proc speed::simulate {tree} {
     return $seconds
 }
 
-# Worktree of the reference commit with the current slice deck and bench entry
-proc speed::prepare_reference {root hash entry} {
+# Worktree of the reference commit with the current slice deck and its configuration
+proc speed::prepare_reference {root hash} {
     variable config
     variable bench
     set tree [file join $root build speed reference]
@@ -102,13 +90,9 @@ proc speed::prepare_reference {root hash entry} {
     file mkdir [file dirname $tree]
     run git -C $root worktree add --detach $tree $hash
 
-    # Same deck and bench entry as the current tree
-    file copy -force [file join $root benches $bench.sp] [file join $tree benches $bench.sp]
-    set reference_config [file join $tree $config]
-    if {[bench_entry [read_text $reference_config configuration] $bench] eq ""} {
-        set handle [open $reference_config a]
-        puts $handle "\n$entry"
-        close $handle
+    # Same deck and configuration as the current tree, which includes the reference's own
+    foreach path [list [file join benches $bench.sp] $config] {
+        file copy -force [file join $root $path] [file join $tree $path]
     }
 
     run make -C $tree
@@ -126,12 +110,11 @@ proc speed::main {arguments} {
     # Check the inputs before the first slice
     set periods [slice_periods [file join $root benches $bench.sp]]
     if {[catch {exec git -C $root rev-parse --verify --quiet "$commit^{commit}"} hash]} { error "no commit '$commit'" }
-    set entry [bench_entry [read_text [file join $root $config] configuration] $bench]
-    if {$entry eq ""} { error "$config has no \[\[bench\]\] named $bench" }
+    read_text [file join $root $config] configuration
 
     # One slice after the other, so that neither slows the other
     set current [seconds_per_period [simulate $root] $periods]
-    set reference [seconds_per_period [simulate [prepare_reference $root $hash $entry]] $periods]
+    set reference [seconds_per_period [simulate [prepare_reference $root $hash]] $periods]
 
     puts "$periods-period $bench slice at $corner, run in the current tree and then at the reference commit $hash"
     puts [format "cpu_s_per_period = %.6g" $current]

@@ -41,6 +41,12 @@ set figures [measure::tone_figures $path 4000.0 0.2 2.5e-3]
 check "tone gain at 4 kHz" {abs([dict get $figures gain_db] - 20 * log10(0.014)) < 0.05}
 cases::tone $path 1000.0 0.5 0.0 3.5e-3
 check_error "tone refuses a run too short after done" {measure::tone_figures $path 1000.0 0.2 2.5e-3} "*too short*"
+set path [file join $scratch tone_start.dat]
+cases::tone $path 1000.0 0.5 0.002 1e9 80
+set figures [measure::tone_figures $path 1000.0 0.2 0.5e-3 {{0.85 0.0}} start]
+check "tone from the start of a run whose done never rises" {abs([dict get $figures gain_db] + 6.0206) < 1e-4 && abs([dict get $figures offset_mv] - 2.0) < 1e-6}
+check_error "tone from done refuses a run whose done never rises" {measure::tone_figures $path 1000.0 0.2 0.5e-3 {{0.85 0.0}} done} "*done never rises*"
+check_error "tone refuses an unknown reference" {measure::tone_figures $path 1000.0 0.2 0.5e-3 {{0.85 0.0}} release} "*done or start*"
 check_error "tone refuses a missing file" {measure::tone_figures [file join $scratch none.dat] 1000.0 0.2 2.5e-3} "*no waveform*"
 check_error "tone refuses a garbled file" {measure::tone_figures [file join $here cases garbled.dat] 1000.0 0.2 2.5e-3} "*expected 10 numbers*"
 check_error "tone refuses a nan" {measure::tone_figures [file join $here cases nan.dat] 1000.0 0.2 2.5e-3} "*nan*not a finite number*"
@@ -113,6 +119,28 @@ check_error "level at poles refuses a pole that does not decay" {measure::level_
 check_error "level at poles refuses a garbled pole" {measure::level_at_poles $record {{0.9 x}}} "*{re im}*"
 check_error "level at poles refuses noise above the tolerance" {measure::level_at_poles [lmap v $record n [samples 16 {$n % 2}] {expr {$v + 0.2 * $n}}] $known} "*residual*"
 
+# Tone at known poles: a 1 kHz tone under the ring, sampled once a clock period
+set tone_times [lmap n [samples 40 {$n}] {expr {1e-3 + $n * $period}}]
+proc ringing_tone {amplitude phase_deg offset ring} {
+    global tone_times angle
+    set w [expr {2 * acos(-1.0) * 1000.0}]
+    set n 0
+    lmap t $tone_times {
+        set v [expr {$offset + $amplitude * cos($w * $t + $phase_deg * acos(-1.0) / 180.0) + $ring * (0.92 ** $n * cos($angle * $n + 0.4) - 0.6 * 0.85 ** $n)}]
+        incr n
+        set v
+    }
+}
+foreach {amplitude phase ring} {0.141 30.0 0.05 0.282 30.0 0.05 0.141 -60.0 -0.05} {
+    lassign [measure::tone_at_poles $tone_times [ringing_tone $amplitude $phase 0.002 $ring] 1000.0 $known] fitted fitted_phase offset residual
+    check "tone at poles: $amplitude at $phase deg under a ring of $ring" {abs($fitted - $amplitude) < 1e-9 && abs($fitted_phase - $phase) < 1e-6 && abs($offset - 0.002) < 1e-9 && $residual < 1e-9}
+}
+lassign [measure::sine_fit $tone_times [ringing_tone 0.141 30.0 0.002 0.05] 1000.0] plain
+check "the plain sine fit misreads the same ringing tone" {abs($plain - 0.141) > 1e-3}
+check_error "tone at poles refuses a short record" {measure::tone_at_poles [lrange $tone_times 0 10] [lrange [ringing_tone 0.141 30.0 0.0 0.05] 0 10] 1000.0 $known} "*12 samples*"
+check_error "tone at poles refuses a garbled pole" {measure::tone_at_poles $tone_times [ringing_tone 0.141 30.0 0.0 0.05] 1000.0 {{0.9}}} "*{re im}*"
+check_error "tone at poles refuses unequal lists" {measure::tone_at_poles $tone_times {0 1} 1000.0 $known} "*as many times*"
+
 # Trim figures: unequal offsets and codes that differ when bit-reversed
 set windows {offset_before_mv {release -40 40} offset_mv {done 2 49} offset_late_mv {done 10 41}}
 set path [file join $scratch trim.dat]
@@ -169,7 +197,3 @@ file mkdir [file join $folder spec speed slow_cold]
 file copy [file join $logs speed_run.log] [file join $folder spec speed slow_cold run.log]
 check_error "speed refuses two run logs" {speed::run_log $folder} "*2 run.log files*"
 
-# Bench entry carried to the reference configuration
-set configuration "\[\[bench\]\]\nname = \"loop\"\ndeck = \"benches/loop.sp\"\n\n# Slice\n\[\[bench\]\]\nname = \"speed\"\ndeck = \"benches/speed.sp\"\nminutes = 20\n\n# Faults\n\[\[fault\]\]\nname = \"speed\"\n"
-check "bench entry by name" {[speed::bench_entry $configuration speed] eq "\[\[bench\]\]\nname = \"speed\"\ndeck = \"benches/speed.sp\"\nminutes = 20"}
-check "no entry for an unknown bench" {[speed::bench_entry $configuration tone_1k] eq ""}

@@ -66,7 +66,7 @@ make tone    # build, then the 1 kHz tone at the typical corner; prints gain_db
 make test    # build, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` alone builds the xschem netlists, the Icarus image and the drawn layouts (build/layout/). `make picture` redraws doc/ota_layout.png from the OTA layout. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. `make speed` times a 20-period slice of tone_1k at typical against commit 18d141a (or REFERENCE=commit) and prints both CPU times a period. CI runs .ci/run, which installs make, tcl, rsync and patch if they are missing and then calls `make test`.
+`make` alone builds the xschem netlists, the Icarus image and the drawn layouts (build/layout/). `make picture` redraws doc/ota_layout.png from the OTA layout. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. `make speed` times a 20-period slice of the 1 kHz tone at typical, with its start-up trim, against commit 18d141a (or REFERENCE=commit) and prints both CPU times a period; its bench lives in benches/speed.toml, outside the sign-off configuration. CI runs .ci/run, which installs make, tcl, rsync and patch if they are missing and then calls `make test`.
 
 ## Layout of the repository
 

@@ -181,7 +181,7 @@ The clock gap after phase 1 at ss_cold_high, 5.10 ns, is the closest figure to i
 
 ## Simulation
 
-**Transients stopped with 'timestep too small'.** The first filter stopped at random clock periods with 'Timestep too small ... trouble with node vcm' or 'cause unrecorded', mostly at the end of a non-overlap gap of the first clock generator, after long steps. Breakpoint sources every 10 ns from 40 to 150 ns after each clk edge and reltol = 1e-4 made the stops rarer (7 of 37 runs in the signoff run of commit f166521). The present clock generator has no slow ramp, and the tone benches run through at reltol = 1e-3 without the breakpoint sources. The trim bench still stops. In `signoff sim` of commit 3b1cd96 at reltol = 1e-3, 5 of 10 runs at typical, 3 of 10 at fast_hot and 6 of the 7 slow_cold runs that ended stopped, each while an OTA under trim ramped into its supply rail early in phase 1 or at the comparator's strobe. The stop is deterministic for one run, and a copy of one such run stopped at the same point with itl4 = 100, rshunt = 1e12, chgtol = 1e-16, gmin = 1e-10, abstol = 1e-10 or xmu = 0.4. A 0.5 us step limit (6 of 10 runs at slow_cold), reltol = 1e-4 (3 stops among 7 slow_cold runs when the trial was ended) and vntol = 1e-5 (5 stops among 13 runs over three corners) did not cure it either. The cause was found on a reduced deck (OTA1 with its bias, capacitors and one switch, without the comparator, the clock generator or the logic), which stops the same way, by trapping the first invalid floating-point operation under a debugger. In the long step that carries the OTA output into its rail, the Newton iterates run away (y1 at 2.4 V after the second iteration, the trim DAC's nodes near -4e8 V later), the PSP model then takes the square root of a negative number and returns NaN, and ngspice starts every shorter retry from that last iterate, so no step size converges. The node named in the message is only the first one not held by a source. The trim bench now caps its step at 100 ns. With the cap, all 30 trim runs of the .ci/run of commit d962ca7 ran to their end, at about 1.25 times the CPU time a period of the uncapped runs. A 0.25 us cap still stopped in one of the reduced cases. The tone benches keep the 1 us limit. Their trim passes the same hazard, but every tone run so far has run through.
+**Transients stopped with 'timestep too small'.** The first filter stopped at random clock periods with 'Timestep too small ... trouble with node vcm' or 'cause unrecorded', mostly at the end of a non-overlap gap of the first clock generator, after long steps. Breakpoint sources every 10 ns from 40 to 150 ns after each clk edge and reltol = 1e-4 made the stops rarer (7 of 37 runs in the signoff run of commit f166521). The present clock generator has no slow ramp, and the tone benches run through at reltol = 1e-3 without the breakpoint sources. The trim bench still stops. In `signoff sim` of commit 3b1cd96 at reltol = 1e-3, 5 of 10 runs at typical, 3 of 10 at fast_hot and 6 of the 7 slow_cold runs that ended stopped, each while an OTA under trim ramped into its supply rail early in phase 1 or at the comparator's strobe. The stop is deterministic for one run, and a copy of one such run stopped at the same point with itl4 = 100, rshunt = 1e12, chgtol = 1e-16, gmin = 1e-10, abstol = 1e-10 or xmu = 0.4. A 0.5 us step limit (6 of 10 runs at slow_cold), reltol = 1e-4 (3 stops among 7 slow_cold runs when the trial was ended) and vntol = 1e-5 (5 stops among 13 runs over three corners) did not cure it either. The cause was found on a reduced deck (OTA1 with its bias, capacitors and one switch, without the comparator, the clock generator or the logic), which stops the same way, by trapping the first invalid floating-point operation under a debugger. In the long step that carries the OTA output into its rail, the Newton iterates run away (y1 at 2.4 V after the second iteration, the trim DAC's nodes near -4e8 V later), the PSP model then takes the square root of a negative number and returns NaN, and ngspice starts every shorter retry from that last iterate, so no step size converges. The node named in the message is only the first one not held by a source. The trim bench then capped its step at 100 ns. With the cap, all 30 trim runs of the .ci/run of commit d962ca7 ran to their end, at about 1.25 times the CPU time a period of the uncapped runs. A 0.25 us cap still stopped in one of the reduced cases. The tone benches keep the 1 us limit. Their trim passes the same hazard, but every tone run so far has run through.
 
 **Time reversal in the Icarus shim.** With 1 ps ticks in the d_cosim wrapper, ngspice's step rejection at a clock edge backed the Icarus time up by about 1 ns, which the shim reports as an error and which voids the run. The wrapper now uses 10 ns ticks, so the logic's outputs move on a 10 ns grid. They arrive a few to 20 ns after the clk edge, so run, ramp and sel are launched on the falling edge and retimed in the clock generator (see Switches and clocks).
 
@@ -214,10 +214,20 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **First sizing of the delayed-clock generator.** With delay inverters of 4 um and 10 um, the advance was 1.39 ns and the gap after phase 1 was 5.11 ns at fast_hot, too close to their limits. A PMOS twice as wide in the 14 um delay inverter, meant to shorten the gap after phase 2, lengthened the gap after phase 1 from 9.5 to 15.8 ns as well, because its gate and channel load both edges. An 18 um NMOS with a 7 um PMOS now sets both gaps. The p2 pair first skewed by 106 ps at slow_cold, because the 0.2/0.4 um inverter of its matched driver followed the slow falling edge of the stacked NAND. A 0.3/0.6 um inverter in every matched driver and a 1 um NAND stack brought the worst skew to 56 ps.
 
-**Tone benches stopped in the trim.** With the quarter-size switches of tgate_small, tone_1k at slow_cold stopped at 175 us, 6.6 periods in, during the trim search, with the same 'timestep too small' as the trim bench had (`signoff sim` of commit abc6ab5, reltol = 1e-3, xtrtol = 3, 1 us step limit). The tone benches and the speed slice now cap the step at 100 ns, as the trim bench does. A copy of the same run with the cap and xtrtol = 7 ran through. On 20-period copies of the speed slice at typical of that commit, run side by side, the cap cost 29% at xtrtol = 7 (101 s against 78 s), and the capped slice at xtrtol = 3 took 123 s, or 6.15 s a period. `make speed` on the tree with the cap and xtrtol = 7 gave 5.36 s a period against 10.28 s at commit 18d141a, a ratio of 0.52, with other runs loading the machine. The speed slice holds the start of the trim search only, which is where the cap costs most. The 0.42 of commit 5fb847c was measured without the cap.
+**Tone benches stopped in the trim.** With the quarter-size switches of tgate_small, tone_1k at slow_cold stopped at 175 us, 6.6 periods in, during the trim search, with the same 'timestep too small' as the trim bench had (`signoff sim` of commit abc6ab5, reltol = 1e-3, xtrtol = 3, 1 us step limit). The tone benches and the speed slice then capped the step at 100 ns, as the trim bench did. A copy of the same run with the cap and xtrtol = 7 ran through. On 20-period copies of the speed slice at typical of that commit, run side by side, the cap cost 29% at xtrtol = 7 (101 s against 78 s), and the capped slice at xtrtol = 3 took 123 s, or 6.15 s a period. `make speed` on the tree with the cap and xtrtol = 7 gave 5.36 s a period against 10.28 s at commit 18d141a, a ratio of 0.52, with other runs loading the machine. The speed slice holds the start of the trim search only, which is where the cap costs most. The 0.42 of commit 5fb847c was measured without the cap.
 
 **xtrtol = 7 stopped a trim run.** ngspice sets the truncation tolerance of a circuit with XSPICE devices to xtrtol, 3 here, against its default of 7 for analog circuits. With xtrtol = 7, tone_1k at typical gave -3.0514 dB against -3.0549 dB with 3, and -3.2976 dB at fast_hot against -3.3017 dB, and a 20-period speed slice took 101 s against 123 s (both capped) and 78 s uncapped (copies of commit abc6ab5, schematic cells with the extracted OTA). But the first `make crossings` (commit 7c4d10e, xtrtol = 7) stopped the trim run at ff_slow_passives, mismatch sample 2, at 688.013 us, on a falling clk edge, with a step of 1.25e-19 s. A copy of that deck stops there every time with xtrtol = 7 and runs through with 5 and with 3. Every configuration therefore stays at xtrtol = 3.
 
 **CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores and 13,381 s of CPU time (user and system, from /usr/bin/time). The .ci/run of commit c7a27ef, with the drawn cells, the quarter-size gates and the 100 ns cap on every transient bench, failed after 43.5 minutes and 19,288 s of CPU time, before the planted fault's tone run and the OTA core's configuration. Both runs are over the 30-minute aim and the 10,000 s that would let CI finish within 120 minutes on 2 cores, and both stand in signoff/pending.
 
-**Trim runs stopped on clk edges.** In the .ci/run of commit c7a27ef, trim at fast_hot stopped in mismatch samples 4 and 8, at 873.247 us (a falling clk edge in the search) and at 13.394 us (just after the first rising edge), each with a step of 1.25e-19 s, under the 100 ns cap. Copies of both decks cut to 35 periods stopped again with maxord = 2, and ran through with a 50 ns cap, with xtrtol = 2 and with reltol = 5e-4. The trim bench now caps its step at 50 ns, the smallest change that keeps to the cure of the earlier stops. The same run refused the planted fault self_loop_phase, because its patch still named the full tgate on the self-loop switch. The patch now names tgate_small.
+**Trim runs stopped on clk edges.** In the .ci/run of commit c7a27ef, trim at fast_hot stopped in mismatch samples 4 and 8, at 873.247 us (a falling clk edge in the search) and at 13.394 us (just after the first rising edge), each with a step of 1.25e-19 s, under the 100 ns cap. Copies of both decks cut to 35 periods stopped again with maxord = 2, and ran through with a 50 ns cap, with xtrtol = 2 and with reltol = 5e-4. The trim bench then capped its step at 50 ns, the smallest change that kept to the cure of the earlier stops (replaced since by the step limiter, below). The same run refused the planted fault self_loop_phase, because its patch still named the full tgate on the self-loop switch. The patch now names tgate_small.
+
+**Delay nodes of the clock generator kicked past the rails.** The trim runs kept stopping on clk edges after the step cap. With the step limiter described below, which leaves the step free outside the search, 4 of the 25 trim runs that ended stopped (`signoff sim` of the trim bench at the three corners with 10 mismatch samples, working tree after commit ed25470 with the delayed-clock generator of commit 5fb847c), each 5 to 15 ns after a clk edge in the search, and two of the instants recur whatever the step control: 476.322 us at fast_hot (sample 6, with this limiter and with a limiter over only the first quarter of phase 1) and 873.247 us (fast_hot sample 5 here, and sample 4 under the 100 ns cap in the .ci/run of commit c7a27ef). A copy of the slow_cold sample 1 run that saved every node (it stopped at 330.79 us, as the run did) showed why: the two delay inverters' outputs swung from -0.92 to +1.96 V (ca_s) and from -0.94 to +2.01 V (cd_s) on a 1.08 V supply. Each delay came from a long-channel inverter whose gate switched, so the charge of its whole channel (some 20 fF against a few fF on the node) kicked the output almost a full supply past each rail and forward-biased its drain junctions at every edge, where the solver then failed at every step. Each delay inverter now puts its long device next to the output with a static gate (NMOS to vdd, PMOS to vss), so that its channel is a distributed RC that sets the delay, and switches it with a minimum-length device at the rail (138 devices). With the NMOS at 0.3/12.5 um and the PMOS at 0.6/3.5 um in the gap inverter, the clkgen bench (`signoff sim signoff/spodix.toml clkgen` at the three corners, schematic, working tree) gives gaps of 7.77 to 16.78 ns, an advance of 2.80 to 3.48 ns, complement skews of -55 to +63 ps and a control delay of 12.5 to 12.9 ns, and a copy of its slow_cold run that saved every node keeps ca_s within -0.34 to 1.27 V and cd_s within -0.14 to 1.52 V.
+
+**Step limiter in place of the step cap.** The 50 ns cap made every trim period cost about 800 time points, of which the clock edges need about 320 (49,093 points and 600 s for the 60 periods of the trim run at typical with mismatch off, `signoff sim` of commit ed25470). Without the cap, 2 of 10 trim runs at fast_hot stopped in the search, with `.option cshunt=1e-16` 4 of 10 did, and itl4 = 4 or 6 stopped the same run at the same instant (working tree after commit ed25470). A copy of one stopped run that saved every node (fast_hot sample 2, 757 us) showed OTA2's output ramping into its rail in phase 1 while the steps doubled to 0.86 us. The harness now holds a step limiter instead: a 3 MHz sine current into a lone 1 pF capacitor, switched by a behavioural source that is high in the first 1.25 periods and, during the search, from each rising clk edge to 0.04 periods after the next falling one. While it is on, its truncation error holds the step at 51 ns at most (a deck of the limiter alone); off, the step is free up to 1 us. A limiter over only the first quarter of phase 1 let a slow_cold run stop 8.6 us after a rising edge, hence the whole of phase 1. On a copy of the typical run with mismatch off, the limiter over the search gave a trimmed offset of -0.889 mV against -0.895 mV under the cap, and took 465 s against 600 s. The search still costs about 1000 points a period, against about 320 outside it.
+
+**Tone benches hold the trim in reset.** The tone benches ran the start-up search before the tone was read, which exposed all seven tone runs of CI to the same stops and cost 24 of their periods each. They now hold rst_n low, so the filter runs with every code at mid-scale from the start, and the trim bench alone runs the search and the filter after it. The nominal runs find codes at or near mid-scale (32, 32, 32 at typical), and the gain does not depend on the code: tone_1k at typical gives -3.0969 dB and 32.709 uA held in reset against -3.1098 dB and 32.709 uA after the trim (`signoff sim` of the working tree after commit ed25470, schematic clock generator and comparator, extracted OTA and gates, both with the step limiter; the second read by the plain sine fit 2 ms after done). tone_4k at typical gives -37.056 dB held in reset.
+
+**Tone fit at the prototype's poles.** A plain sine fit has to wait some 76 periods for the filter's ring to decay. The tone benches now fit the tone together with the free response at the prototype's poles, from 20 periods after the start to the end of a 60-period run. The complex pair rings near 870 Hz, close to the 1 kHz tone, so an earlier start cannot tell the two apart. On the 128-period record of tone_1k at typical after the trim (the run above), windows of 38 samples starting 20 to 60 periods after done read -3.0902 to -3.1221 dB, against -3.1098 dB from the plain fit 2 ms after done; windows of 25 samples spread over -3.077 to -3.193 dB. Unit tests cover the fit on a synthetic tone under a ring at known poles, at twice the amplitude and with another phase, and refuse a short record, a garbled pole and unequal lists.
+
+**Shorter trim windows.** The trim bench releases rst_n after 9.25 periods instead of 17.25 and ends 47 periods in, with the untrimmed window over the 8 periods before release and the trimmed windows over periods 2 to 11 and 4 to 11 after done. Refitted on the records of the 60-period runs (typical with mismatch off, and fast_hot samples 1, 3 and 5 without a cap), the trimmed offset moved by 0.02 mV at most against the 15-period window, the later window agreed with it within 0.02 mV, and the untrimmed offset moved by up to 0.17 mV, within its looser 0.5 mV tolerance.
