@@ -71,17 +71,17 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With ideal phases the first filter gave -3.08 dB at 1 kHz and +0.9 mV at y3. With the first clock generator it gave -2.51 dB and -11.4 mV and rang at abs(z) = 0.951, because the input switches' kick moved the OTA outputs while the plates still sampled them.
      - Serious
      - An advanced phase opens the five plate switches and the out switch, the input-branch switches open one advance later, and phase 2 follows one gap after them. Each phase and its complement come from one node through matched drivers.
-     - clkgen at every corner (the .ci/run of commit c7a27ef on a clean clone, the delayed-clock generator of commit 5fb847c): advance 2.53 to 2.73 ns, complement skew -53 to +63 ps. tone_1k at -3.11 dB (typical), -3.08 dB (slow_cold) and -3.35 dB (fast_hot), all met, after the quarter-size gates cured the fast_hot loss (see the design notes, Filter response). tone_4k at -37.04 to -37.10 dB at the three corners.
+     - clkgen at every corner (the .ci/run of commit 8f38fce on a clean clone, with the delay inverters repaired): advance 2.80 to 3.48 ns, complement skew -55 to +63 ps. tone_1k at -3.10 dB (typical), -3.07 dB (slow_cold) and -3.29 dB (fast_hot), all met, with the trim held in reset; the quarter-size gates had cured an earlier fast_hot loss (see the design notes, Filter response). tone_4k at -37.05 to -37.11 dB at the three corners.
    * - R12
      - 6.2 s of CPU a clock period at reltol 1e-3, mostly in the clock generator's slow ramps, and 7 of 37 runs stopped with 'timestep too small'.
      - Serious
      - The clock generator uses gate delays only, and its delay inverters keep a static gate on their long devices, whose switched channels had kicked the delay nodes 0.9 V past the rails at every edge. The comparator strobes only during the search, every bench runs at reltol 1e-3 without breakpoint sources, a step limiter in the harness holds the step near 50 ns in phase 1 of the search only, the tone benches hold the trim in reset and fit the tone with the decaying modes, and the trim bench runs 47 periods (see the design notes, Simulation).
-     - ``make speed``: 4.49 s a period against 8.97 s at commit 18d141a (ratio 0.50) with the first repaired generator, 4.30 s against 10.14 s (0.42) with the delayed-clock generator of commit 5fb847c, and 5.36 s against 10.28 s (0.52) once the tone benches and the slice were capped at 100 ns (commit 55411f5), against the aim of 0.25, listed. An ideal clock generator would still leave about 0.24. In the .ci/run of commit c7a27ef, 2 of the 30 trim runs stopped on clk edges at fast_hot; with the step limiter and the earlier clock generator 4 of 25 stopped, 5 to 15 ns after clk edges, which the delay-node repair addresses (see the design notes, Simulation).
+     - ``make speed``: 4.49 s a period against 8.97 s at commit 18d141a (ratio 0.50) with the first repaired generator, 4.30 s against 10.14 s (0.42) with the delayed-clock generator of commit 5fb847c, and 5.36 s against 10.28 s (0.52) once the tone benches and the slice were capped at 100 ns (commit 55411f5), against the aim of 0.25, listed. An ideal clock generator would still leave about 0.24. In the .ci/run of commit c7a27ef, 2 of the 30 trim runs stopped on clk edges at fast_hot; with the step limiter and the earlier clock generator 4 of 25 stopped, 5 to 15 ns after clk edges, and after the delay-node repair 3 of 30 stopped in the .ci/run of commit 8f38fce on a clean clone, listed (see the design notes, Simulation). That run took 38.9 minutes and 14,601 s of CPU time, over the 10,000 s aim, listed. ``make speed`` on commit 764b343 gave 16.31 s a period against 13.24 s (ratio 1.23), because the slice is mostly search, where the step limiter now holds the step near 50 ns through phase 1.
    * - R13
      - The untrimmed offset was read during the power-up transient, and the trimmed one inside the ringing 16 to 20 periods after done.
      - Serious
      - Each window is fitted with a constant and the decaying modes at the prototype's poles, and the constant is reported. The output is read 2 ns before the ADC clock's falling crossing, because the ADC switch's kick moved the reading by 0.3 to 3 mV.
-     - Unit tests of the fit (a ring with a known level, both signs, a factor of 2, short and garbled records) and of the reading instant. R7's windows agree within 0.081 mV in every trim run of the .ci/run of commit d962ca7 on a clean clone.
+     - Unit tests of the fit (a ring with a known level, both signs, a factor of 2, short and garbled records) and of the reading instant. R7's windows agreed within 0.081 mV in every trim run of the .ci/run of commit d962ca7 on a clean clone; the shorter windows of the 47-period bench agree within 0.1 mV in 25 of the 27 runs that ended in the .ci/run of commit 8f38fce, and within 0.193 mV in all.
    * - R14
      - With codes of 32 to 34 the settled output sat at -10.3 mV (typical) and -14.0 mV (fast_hot), which looked like charge on VG3 that the open-loop search cannot see.
      - Serious
@@ -111,6 +111,6 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The plan's 50 to 200 ns gap forced slow ramps on a starved device and a MIM capacitor.
      - Serious
      - Gaps of about 10 ns from gate delays, and run, ramp and sel launched on the falling edge and retimed by latches that are transparent in phase 2.
-     - clkgen at every corner (the .ci/run of commit c7a27ef on a clean clone): gaps of 7.00 to 15.58 ns, and a run change in the middle of phase 1 reaching the resets 10.8 to 12.4 ns after the next falling clk edge. At the crossings the smallest gap is 5.10 ns (ss at -40 C and 1.32 V, ``make crossings`` of commit d291137). The trim bench's output 1 period after done is printed as out_after_done_mv.
+     - clkgen at every corner (the .ci/run of commit 8f38fce on a clean clone, with the repaired delay inverters): gaps of 7.77 to 16.78 ns, and a run change in the middle of phase 1 reaching the resets 12.5 to 12.9 ns after the next falling clk edge (7.00 to 15.58 ns and 10.8 to 12.4 ns with the earlier inverters, the .ci/run of commit c7a27ef). At the crossings the smallest gap was 5.10 ns with the earlier inverters (ss at -40 C and 1.32 V, ``make crossings`` of commit d291137); the crossings have not been run with the repaired ones. The trim bench's output 1 period after done is printed as out_after_done_mv.
 
 The parts of R1 and R2 that belong to the model (sweeps of OTA gain, gain-bandwidth and mismatch for the chosen set) are not yet run, because the model is not built yet.

@@ -41,21 +41,21 @@ While rst_n is low the filter runs with every trim code at mid-scale. After rst_
 
 ## Results
 
-The figures below were printed by `signoff run signoff/spodix.toml` in the .ci/run of commit c7a27ef on a clean clone. The OTA, tgate, tgate_small and bias cells are simulated from their extracted layouts, and the clock generator, the comparator and the kit inverters from their schematics, with the trim logic in d_cosim. signoff calls a row "on the schematic" when any cell of its bench is a schematic, so only the phase margin counts as extracted. That run failed because 2 of the 30 trim runs stopped at fast_hot (samples 4 and 8) and the planted fault's patch no longer applied. Both are mended in commit 25a7293, whose .ci/run had not ended when this was written. The model does not exist yet.
+The figures below were printed by `signoff run signoff/spodix.toml` in the .ci/run of commit 8f38fce on a clean clone with an empty HOME (SIGNOFF OPEN, exit 0, 38.9 minutes on 8 cores). The OTA, tgate, tgate_small and bias cells are simulated from their extracted layouts, and the clock generator, the comparator and the kit inverters from their schematics, with the trim logic in d_cosim. signoff calls a row "on the schematic" when any cell of its bench is a schematic, so only the phase margin counts as extracted. The tone benches hold rst_n low, so the filter runs with every trim code at mid-scale; the trim bench runs the search and reads the offsets before and after it. 3 of the 30 trim runs stopped with 'timestep too small' (fast_hot samples 2 and 8, slow_cold sample 5), so the trim rows stand open in signoff/pending; the offsets below are those of the 27 runs that ended. The model does not exist yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | -3.5 to -2.5 dB | -3.11 dB | -3.08 dB | -3.35 dB | met |
-| Gain at 4 kHz | -33 dB or less | -37.05 dB | -37.10 dB | -37.04 dB | met |
-| Trimmed offset, 10 samples a corner | -3 to 3 mV | -1.37 to -0.69 mV | -1.30 to -0.07 mV | -2.14 to -0.64 mV (8 samples) | met where measured |
-| Untrimmed offset (stretch) | none | -6.15 to 2.01 mV | -6.19 to 2.07 mV | -6.06 to 0.77 mV (8 samples) | printed |
-| Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | met |
+| Gain at 1 kHz | -3.5 to -2.5 dB | -3.10 dB | -3.07 dB | -3.29 dB | met |
+| Gain at 4 kHz | -33 dB or less | -37.06 dB | -37.11 dB | -37.05 dB | met |
+| Trimmed offset, 10 samples a corner | -3 to 3 mV | -1.48 to -0.19 mV | -1.03 to -0.12 mV (9 samples) | -2.00 to -0.90 mV (8 samples) | open: 3 runs stopped |
+| Untrimmed offset (stretch) | none | -2.31 to 3.53 mV | -2.06 to 3.37 mV (9 samples) | -2.39 to 3.66 mV (8 samples) | printed |
+| Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | open: 3 runs stopped |
 | Phase margin, each OTA and phase | 55 degrees or more | | | | 78.0 to 98.0 deg over the three corners, extracted |
 | Supply current | 70 uA or less | 32.7 uA | | | met |
-| Clock gap (own row) | 5 to 20 ns | | | | 7.00 to 15.58 ns over the three corners |
-| Clock advance (own row) | 1 ns or more | | | | 2.53 to 2.73 ns over the three corners |
+| Clock gap (own row) | 5 to 20 ns | | | | 7.77 to 16.78 ns over the three corners |
+| Clock advance (own row) | 1 ns or more | | | | 2.80 to 3.48 ns over the three corners |
 
-The lowest phase margin is OTA1 in phase 2 at slow_cold, where the quarter-size reset switch of tgate_small adds its pole. The drawn OTA core's own row, core_phase_margin, gives 92.4, 93.7 and 91.4 deg at typical, slow_cold and fast_hot on the extracted cells (`signoff run signoff/spodix_ota.toml` of commit f497046). The crossings of the supply, temperature and passive ranges are in the design notes (`make crossings`). Rows that are not met or not built yet are listed, with their reasons, in signoff/pending.
+The lowest phase margin is OTA1 in phase 2 at slow_cold, where the quarter-size reset switch of tgate_small adds its pole. The drawn OTA core's own configuration passed in the same run (`signoff run signoff/spodix_ota.toml`, SIGNOFF PASS); its row core_phase_margin gave 91.4 to 93.7 deg over the three corners on the extracted cells. The crossings of the supply, temperature and passive ranges are in the design notes (`make crossings`, commit d291137, with the earlier clock generator). Rows that are not met or not built yet are listed, with their reasons, in signoff/pending.
 
 ## Set-up
 

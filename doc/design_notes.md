@@ -179,6 +179,8 @@ Without dummies the injected charge lifts the gain by 1 dB. The input plates hol
 
 The clock gap after phase 1 at ss_cold_high, 5.10 ns, is the closest figure to its limit. The lowest phase margin is OTA1 in phase 2 at ss_fast_passives, where the quarter-size reset switch is slowest. The first `make crossings` on commit 7c4d10e ran at xtrtol = 7, and one trim run stopped (see Simulation). In that run the untrimmed window of both ss_cold_high trim runs also moved in steps of 0.5 to 0.9 mV between periods, so its fit was refused. The run of commit d291137 at xtrtol = 3 fitted all eight untrimmed windows (-4.92 to 3.73 mV).
 
+These crossings ran before the delay inverters of the clock generator were repaired, with the tone benches still running the search and the trim bench at 60 periods; `make crossings` has not been run again since.
+
 ## Simulation
 
 **Transients stopped with 'timestep too small'.** The first filter stopped at random clock periods with 'Timestep too small ... trouble with node vcm' or 'cause unrecorded', mostly at the end of a non-overlap gap of the first clock generator, after long steps. Breakpoint sources every 10 ns from 40 to 150 ns after each clk edge and reltol = 1e-4 made the stops rarer (7 of 37 runs in the signoff run of commit f166521). The present clock generator has no slow ramp, and the tone benches run through at reltol = 1e-3 without the breakpoint sources. The trim bench still stops. In `signoff sim` of commit 3b1cd96 at reltol = 1e-3, 5 of 10 runs at typical, 3 of 10 at fast_hot and 6 of the 7 slow_cold runs that ended stopped, each while an OTA under trim ramped into its supply rail early in phase 1 or at the comparator's strobe. The stop is deterministic for one run, and a copy of one such run stopped at the same point with itl4 = 100, rshunt = 1e12, chgtol = 1e-16, gmin = 1e-10, abstol = 1e-10 or xmu = 0.4. A 0.5 us step limit (6 of 10 runs at slow_cold), reltol = 1e-4 (3 stops among 7 slow_cold runs when the trial was ended) and vntol = 1e-5 (5 stops among 13 runs over three corners) did not cure it either. The cause was found on a reduced deck (OTA1 with its bias, capacitors and one switch, without the comparator, the clock generator or the logic), which stops the same way, by trapping the first invalid floating-point operation under a debugger. In the long step that carries the OTA output into its rail, the Newton iterates run away (y1 at 2.4 V after the second iteration, the trim DAC's nodes near -4e8 V later), the PSP model then takes the square root of a negative number and returns NaN, and ngspice starts every shorter retry from that last iterate, so no step size converges. The node named in the message is only the first one not held by a source. The trim bench then capped its step at 100 ns. With the cap, all 30 trim runs of the .ci/run of commit d962ca7 ran to their end, at about 1.25 times the CPU time a period of the uncapped runs. A 0.25 us cap still stopped in one of the reduced cases. The tone benches keep the 1 us limit. Their trim passes the same hazard, but every tone run so far has run through.
@@ -191,14 +193,14 @@ The clock gap after phase 1 at ss_cold_high, 5.10 ns, is the closest figure to i
 
 | Bench | Clock periods a run | Runs | CPU time (s) |
 |---|---|---|---|
-| trim | 60 | 30 (10 mismatch samples at each corner) | 9271 |
-| tone_1k | 128 | 3 | 1687 |
-| tone_4k | 128 | 3 | 1620 |
-| self_loop_phase fault (tone_1k at typical) | 128 | 1 | 536 |
-| loop | AC | 3 | 160 |
-| clkgen | 2.8 | 3 | 58 |
+| trim | 47 | 30 (10 mismatch samples at each corner; 3 stopped early) | 11,817 |
+| tone_1k | 60 | 3 | 1086 |
+| tone_4k | 60 | 3 | 1090 |
+| self_loop_phase fault (tone_1k at typical) | 60 | 1 | 326 |
+| loop | AC | 3 | 317 |
+| clkgen | 2.8 | 3 | 56 |
 
-Each figure is the time from a run's start to its log's end, single-threaded while CI kept all 8 cores busy, so it is close to that run's CPU time. The trim runs average 309 s, or 5.2 s a period, and the tone runs 4.3 s a period.
+Each figure is the time from a run's start to its log's end in the .ci/run of commit 8f38fce, single-threaded while CI kept all 8 cores busy, so it is close to that run's CPU time. The trim runs average 394 s, of which the 24 periods of the search take most, at about 1000 time points a period under the step limiter against about 320 outside it. The table of the .ci/run of commit d962ca7 (60-period trim runs, 128-period tone runs with the search) gave 9271 s for trim and 1687 and 1620 s for the tone benches.
 
 **Where the CPU time of a period goes.** An 8-period copy of the speed slice (commit f5950f0, typical, schematic, run by hand with `rusage all`) took 37.0 s, 91% of it in device loading. Each of the about 490 MOS devices is evaluated at every Newton iteration, at about 4 us an evaluation, so the cost follows the device count times the iterations. The copy had 3150 accepted and 1155 rejected time points and 16,566 iterations. Of the 430 points in a period, about 110 fall within 25 ns of each clk edge and about 90 in the OTAs' settling from 25 to 500 ns after it. Raising itl4 to 30 changed no figure, so no point failed Newton, and the rejections come from the truncation error. The same copy with parts replaced, for diagnosis only, gave:
 
@@ -218,7 +220,7 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **xtrtol = 7 stopped a trim run.** ngspice sets the truncation tolerance of a circuit with XSPICE devices to xtrtol, 3 here, against its default of 7 for analog circuits. With xtrtol = 7, tone_1k at typical gave -3.0514 dB against -3.0549 dB with 3, and -3.2976 dB at fast_hot against -3.3017 dB, and a 20-period speed slice took 101 s against 123 s (both capped) and 78 s uncapped (copies of commit abc6ab5, schematic cells with the extracted OTA). But the first `make crossings` (commit 7c4d10e, xtrtol = 7) stopped the trim run at ff_slow_passives, mismatch sample 2, at 688.013 us, on a falling clk edge, with a step of 1.25e-19 s. A copy of that deck stops there every time with xtrtol = 7 and runs through with 5 and with 3. Every configuration therefore stays at xtrtol = 3.
 
-**CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores and 13,381 s of CPU time (user and system, from /usr/bin/time). The .ci/run of commit c7a27ef, with the drawn cells, the quarter-size gates and the 100 ns cap on every transient bench, failed after 43.5 minutes and 19,288 s of CPU time, before the planted fault's tone run and the OTA core's configuration. Both runs are over the 30-minute aim and the 10,000 s that would let CI finish within 120 minutes on 2 cores, and both stand in signoff/pending.
+**CI time.** .ci/run on a clean clone of commit d962ca7 with an empty HOME passed (SIGNOFF OPEN, exit 0) in 38.6 minutes on the 8 cores and 13,381 s of CPU time (user and system, from /usr/bin/time). The .ci/run of commit c7a27ef, with the drawn cells, the quarter-size gates and the 100 ns cap on every transient bench, failed after 43.5 minutes and 19,288 s of CPU time, before the planted fault's tone run and the OTA core's configuration. Both runs are over the 30-minute aim and the 10,000 s that would let CI finish within 120 minutes on 2 cores, and both stand in signoff/pending. The .ci/run of commit 8f38fce, with the repaired delay inverters, the step limiter, the tone benches held in reset and the 47-period trim bench, passed (SIGNOFF OPEN for the filter, SIGNOFF PASS for the OTA core, exit 0) in 38.9 minutes and 14,601 s of CPU time, still over both, and listed.
 
 **Trim runs stopped on clk edges.** In the .ci/run of commit c7a27ef, trim at fast_hot stopped in mismatch samples 4 and 8, at 873.247 us (a falling clk edge in the search) and at 13.394 us (just after the first rising edge), each with a step of 1.25e-19 s, under the 100 ns cap. Copies of both decks cut to 35 periods stopped again with maxord = 2, and ran through with a 50 ns cap, with xtrtol = 2 and with reltol = 5e-4. The trim bench then capped its step at 50 ns, the smallest change that kept to the cure of the earlier stops (replaced since by the step limiter, below). The same run refused the planted fault self_loop_phase, because its patch still named the full tgate on the self-loop switch. The patch now names tgate_small.
 
@@ -231,3 +233,5 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 **Tone fit at the prototype's poles.** A plain sine fit has to wait some 76 periods for the filter's ring to decay. The tone benches now fit the tone together with the free response at the prototype's poles, from 20 periods after the start to the end of a 60-period run. The complex pair rings near 870 Hz, close to the 1 kHz tone, so an earlier start cannot tell the two apart. On the 128-period record of tone_1k at typical after the trim (the run above), windows of 38 samples starting 20 to 60 periods after done read -3.0902 to -3.1221 dB, against -3.1098 dB from the plain fit 2 ms after done; windows of 25 samples spread over -3.077 to -3.193 dB. Unit tests cover the fit on a synthetic tone under a ring at known poles, at twice the amplitude and with another phase, and refuse a short record, a garbled pole and unequal lists.
 
 **Shorter trim windows.** The trim bench releases rst_n after 9.25 periods instead of 17.25 and ends 47 periods in, with the untrimmed window over the 8 periods before release and the trimmed windows over periods 2 to 11 and 4 to 11 after done. Refitted on the records of the 60-period runs (typical with mismatch off, and fast_hot samples 1, 3 and 5 without a cap), the trimmed offset moved by 0.02 mV at most against the 15-period window, the later window agreed with it within 0.02 mV, and the untrimmed offset moved by up to 0.17 mV, within its looser 0.5 mV tolerance.
+
+**Stops left after the delay-node repair.** In the .ci/run of commit 8f38fce on a clean clone, 3 of the 30 trim runs still stopped: fast_hot sample 8 at 0.272 us, in the power-up with the limiter on, and fast_hot sample 2 at 701.256 us and slow_cold sample 5 at 542.489 us, 13 and 18 ns after rising clk edges in the search. A copy of the slow_cold run that saved every node stopped at the same instant. There the gap delay node cd_s was rising through the threshold of its restoring inverter, before pa and p1 turn on, and no node of the clock generator stood more than 0.42 V past a rail; the plates f22 and f32 held about 1.0 V from OTA2's railed output of the phase before. The cause is not yet found, and the trimmed offset and trim time stand open in signoff/pending. The same run gives the untrimmed offset as -2.39 to 3.66 mV over the 27 runs that ended, against -6.19 to 2.07 mV with the earlier clock generator (the .ci/run of commit c7a27ef), and the trimmed offset as -2.00 to -0.12 mV. The two trimmed windows, now 10 and 8 periods long, agree within 0.1 mV in 25 of the 27 runs and within 0.193 mV in all, where the 15- and 7-period windows of the earlier bench agreed within 0.081 mV.
