@@ -24,8 +24,8 @@ rin vcm in 10k
 vy2 y2 vcm dc 0
 vg2 g2 vcm dc 0
 
-* OTA3, trim code at mid-scale
-xota3 vdd 0 vb3 vcm n3 y3 lo lo lo lo lo hi ota
+* OTA3, trim code at mid-scale, half-LSB shift off
+xota3 vdd 0 vb3 vcm n3 y3 lo lo lo lo lo hi lo ota
 
 * Feedback capacitor, reset and trim short open
 xcf3 g3 y3 cap_cmim w={cf3_w} l={cf3_l} m=1

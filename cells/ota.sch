@@ -16,7 +16,8 @@ C {ipin.sym} -400 -280 0 0 {name=p9 lab=t2}
 C {ipin.sym} -400 -240 0 0 {name=p10 lab=t3}
 C {ipin.sym} -400 -200 0 0 {name=p11 lab=t4}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=t5}
-T {Two-stage Miller OTA, NMOS self-cascode input pair, cascode (mid-node) compensation, 6-bit trim} -400 -680 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -120 0 0 {name=p13 lab=th}
+T {Two-stage Miller OTA, NMOS self-cascode input pair, cascode (mid-node) compensation, 6-bit trim with a half-LSB search shift} -400 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTT l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vb}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=tail}
@@ -82,19 +83,39 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -700 0 0 {name=CC w=24.0e-6 l=24.0e-6 m=1 spicep
 C {lab_pin.sym} 1500 -730 0 1 {name=l45 lab=mid_p}
 C {lab_pin.sym} 1500 -670 0 1 {name=l46 lab=out}
 T {Miller capacitor 0.86 pF into the low-impedance self-cascode node: no right-half-plane zero and no nulling resistor} 1610 -720 0 0 0.2 0.2 {}
-T {Trim DAC: a MOS ladder on vb sinks 0.5 uA and splits it in binary steps. A set bit steers its leg to mid_n, which lowers the output} 0 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=ML5 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 500 0 0 {name=l55 lab=vb}
-C {lab_pin.sym} 20 470 0 1 {name=l56 lab=leg5}
-C {lab_pin.sym} 20 530 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 20 500 0 1 {name=l58 lab=vss}
-T {ladder leg 1u/8u: MSB 0.25 uA, LSB 6.4 nA, about 0.53 mV at the input} 110 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MS5 l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 660 0 0 {name=l59 lab=vb}
-C {lab_pin.sym} 20 630 0 1 {name=l60 lab=ladder4}
-C {lab_pin.sym} 20 690 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 20 660 0 1 {name=l62 lab=vss}
-T {series element = two legs} 110 640 0 0 0.2 0.2 {}
+T {Trim DAC on vb sinks about 0.5 uA in binary steps of about 8 nA (0.55 mV at the input). A set bit steers its leg to mid_n, which lowers the output} -200 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 500 0 0 {name=MU5_0 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 500 0 0 {name=l300 lab=vb}
+C {lab_pin.sym} -180 470 0 1 {name=l301 lab=leg5}
+C {lab_pin.sym} -180 530 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} -180 500 0 1 {name=l303 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 660 0 0 {name=MU5_1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 660 0 0 {name=l304 lab=vb}
+C {lab_pin.sym} -180 630 0 1 {name=l305 lab=leg5}
+C {lab_pin.sym} -180 690 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} -180 660 0 1 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MU5_2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 500 0 0 {name=l308 lab=vb}
+C {lab_pin.sym} 20 470 0 1 {name=l309 lab=leg5}
+C {lab_pin.sym} 20 530 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 20 500 0 1 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MU5_3 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 660 0 0 {name=l312 lab=vb}
+C {lab_pin.sym} 20 630 0 1 {name=l313 lab=leg5}
+C {lab_pin.sym} 20 690 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=l315 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MU4_0 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 500 0 0 {name=l316 lab=vb}
+C {lab_pin.sym} 420 470 0 1 {name=l317 lab=leg4}
+C {lab_pin.sym} 420 530 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 420 500 0 1 {name=l319 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=MU4_1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 660 0 0 {name=l320 lab=vb}
+C {lab_pin.sym} 420 630 0 1 {name=l321 lab=leg4}
+C {lab_pin.sym} 420 690 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 420 660 0 1 {name=l323 lab=vss}
+T {unit 0.5u/20u, 10 um2 for matching and L 20u for a low drain effect. MSB four units and bit 4 two, each straight to vss, so both see the same drain and source as every unit} -200 370 0 0 0.2 0.2 {}
+T {R-2R ladder of the same unit for bit 3 down to the half leg, series element = two units} 910 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=MN5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 820 0 0 {name=l63 lab=t5}
 C {lab_pin.sym} 20 790 0 1 {name=l64 lab=mid_n}
@@ -117,16 +138,6 @@ C {lab_pin.sym} -20 1300 0 0 {name=l75 lab=t5}
 C {lab_pin.sym} 20 1270 0 1 {name=l76 lab=t5_b}
 C {lab_pin.sym} 20 1330 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=ML4 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 500 0 0 {name=l79 lab=vb}
-C {lab_pin.sym} 420 470 0 1 {name=l80 lab=leg4}
-C {lab_pin.sym} 420 530 0 1 {name=l81 lab=ladder4}
-C {lab_pin.sym} 420 500 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=MS4 l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 660 0 0 {name=l83 lab=vb}
-C {lab_pin.sym} 420 630 0 1 {name=l84 lab=ladder3}
-C {lab_pin.sym} 420 690 0 1 {name=l85 lab=ladder4}
-C {lab_pin.sym} 420 660 0 1 {name=l86 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=MN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 820 0 0 {name=l87 lab=t4}
 C {lab_pin.sym} 420 790 0 1 {name=l88 lab=mid_n}
@@ -147,15 +158,15 @@ C {lab_pin.sym} 380 1300 0 0 {name=l99 lab=t4}
 C {lab_pin.sym} 420 1270 0 1 {name=l100 lab=t4_b}
 C {lab_pin.sym} 420 1330 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 420 1300 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=ML3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=ML3 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 500 0 0 {name=l103 lab=vb}
 C {lab_pin.sym} 820 470 0 1 {name=l104 lab=leg3}
-C {lab_pin.sym} 820 530 0 1 {name=l105 lab=ladder3}
+C {lab_pin.sym} 820 530 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 820 500 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 660 0 0 {name=MS3 l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 660 0 0 {name=MS3 l=20u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 660 0 0 {name=l107 lab=vb}
 C {lab_pin.sym} 820 630 0 1 {name=l108 lab=ladder2}
-C {lab_pin.sym} 820 690 0 1 {name=l109 lab=ladder3}
+C {lab_pin.sym} 820 690 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 820 660 0 1 {name=l110 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 820 0 0 {name=MN3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 820 0 0 {name=l111 lab=t3}
@@ -177,12 +188,12 @@ C {lab_pin.sym} 780 1300 0 0 {name=l123 lab=t3}
 C {lab_pin.sym} 820 1270 0 1 {name=l124 lab=t3_b}
 C {lab_pin.sym} 820 1330 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 820 1300 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=ML2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=ML2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 0 {name=l127 lab=vb}
 C {lab_pin.sym} 1220 470 0 1 {name=l128 lab=leg2}
 C {lab_pin.sym} 1220 530 0 1 {name=l129 lab=ladder2}
 C {lab_pin.sym} 1220 500 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MS2 l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MS2 l=20u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 660 0 0 {name=l131 lab=vb}
 C {lab_pin.sym} 1220 630 0 1 {name=l132 lab=ladder1}
 C {lab_pin.sym} 1220 690 0 1 {name=l133 lab=ladder2}
@@ -207,12 +218,12 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l147 lab=t2}
 C {lab_pin.sym} 1220 1270 0 1 {name=l148 lab=t2_b}
 C {lab_pin.sym} 1220 1330 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 1220 1300 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=ML1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=ML1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 500 0 0 {name=l151 lab=vb}
 C {lab_pin.sym} 1620 470 0 1 {name=l152 lab=leg1}
 C {lab_pin.sym} 1620 530 0 1 {name=l153 lab=ladder1}
 C {lab_pin.sym} 1620 500 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=MS1 l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=MS1 l=20u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 660 0 0 {name=l155 lab=vb}
 C {lab_pin.sym} 1620 630 0 1 {name=l156 lab=ladder0}
 C {lab_pin.sym} 1620 690 0 1 {name=l157 lab=ladder1}
@@ -237,7 +248,7 @@ C {lab_pin.sym} 1580 1300 0 0 {name=l171 lab=t1}
 C {lab_pin.sym} 1620 1270 0 1 {name=l172 lab=t1_b}
 C {lab_pin.sym} 1620 1330 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 1620 1300 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=ML0 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=ML0 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 500 0 0 {name=l175 lab=vb}
 C {lab_pin.sym} 2020 470 0 1 {name=l176 lab=leg0}
 C {lab_pin.sym} 2020 530 0 1 {name=l177 lab=ladder0}
@@ -262,9 +273,41 @@ C {lab_pin.sym} 1980 1300 0 0 {name=l191 lab=t0}
 C {lab_pin.sym} 2020 1270 0 1 {name=l192 lab=t0_b}
 C {lab_pin.sym} 2020 1330 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 2020 1300 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MLT l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 500 0 0 {name=l195 lab=vb}
-C {lab_pin.sym} 2420 470 0 1 {name=l196 lab=mid_p}
-C {lab_pin.sym} 2420 530 0 1 {name=l197 lab=ladder0}
-C {lab_pin.sym} 2420 500 0 1 {name=l198 lab=vss}
-T {ladder termination to mid_p, centres code 32} 2510 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MLH l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 500 0 0 {name=l199 lab=vb}
+C {lab_pin.sym} 2420 470 0 1 {name=l200 lab=leg_half}
+C {lab_pin.sym} 2420 530 0 1 {name=l201 lab=ladder_half}
+C {lab_pin.sym} 2420 500 0 1 {name=l202 lab=vss}
+T {half-LSB leg, one more ladder section below leg 0} 2510 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 660 0 0 {name=MS0 l=20u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 660 0 0 {name=l203 lab=vb}
+C {lab_pin.sym} 2020 630 0 1 {name=l204 lab=ladder_half}
+C {lab_pin.sym} 2020 690 0 1 {name=l205 lab=ladder0}
+C {lab_pin.sym} 2020 660 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 820 0 0 {name=MNH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 820 0 0 {name=l207 lab=th_b}
+C {lab_pin.sym} 2420 790 0 1 {name=l208 lab=mid_n}
+C {lab_pin.sym} 2420 850 0 1 {name=l209 lab=leg_half}
+C {lab_pin.sym} 2420 820 0 1 {name=l210 lab=vss}
+T {th steers the other way: high sends the half leg to mid_p and raises the output by half an LSB, low adds it to the code} 2510 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 980 0 0 {name=MPH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 980 0 0 {name=l211 lab=th}
+C {lab_pin.sym} 2420 950 0 1 {name=l212 lab=mid_p}
+C {lab_pin.sym} 2420 1010 0 1 {name=l213 lab=leg_half}
+C {lab_pin.sym} 2420 980 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1140 0 0 {name=MIPH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 1140 0 0 {name=l215 lab=th}
+C {lab_pin.sym} 2420 1110 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 2420 1170 0 1 {name=l217 lab=th_b}
+C {lab_pin.sym} 2420 1140 0 1 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=MINH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 1300 0 0 {name=l219 lab=th}
+C {lab_pin.sym} 2420 1270 0 1 {name=l220 lab=th_b}
+C {lab_pin.sym} 2420 1330 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 2420 1300 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 500 0 0 {name=MLT l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 500 0 0 {name=l195 lab=vb}
+C {lab_pin.sym} 2820 470 0 1 {name=l196 lab=mid_p}
+C {lab_pin.sym} 2820 530 0 1 {name=l197 lab=ladder_half}
+C {lab_pin.sym} 2820 500 0 1 {name=l198 lab=vss}
+T {ladder termination to mid_p, half an LSB: with th high, code 32 sits where the 6-bit ladder centred it} 2910 480 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 280 -80 280 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 320 -80 320 -80 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 4 -120 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -44,5 +44,8 @@ T {t4} 75 194 0 1 0.2 0.2 {}
 B 5 117.5 237.5 122.5 242.5 {name=t5 dir=in}
 L 4 80 240 120 240 {}
 T {t5} 75 234 0 1 0.2 0.2 {}
+B 5 117.5 277.5 122.5 282.5 {name=th dir=in}
+L 4 80 280 120 280 {}
+T {th} 75 274 0 1 0.2 0.2 {}
 T {ota} -40 -45 0 0 0.25 0.25 {}
 T {@name} -40 -65 0 0 0.2 0.2 {}
