@@ -26,21 +26,25 @@ set layout_rows [list \
         {M1TR nmos 8 1 1 stage1 inp mid_p} \
         {DTR nmos 8 1 1 vss vss vss}] \
     vss [list \
-        {DLL nmos 1 8 1 vss vss vss} \
-        {ML5 nmos 1 8 1 leg5 vb vss} \
-        {ML4 nmos 1 8 1 leg4 vb ladder4} \
-        {ML3 nmos 1 8 1 leg3 vb ladder3} \
-        {ML2 nmos 1 8 1 leg2 vb ladder2} \
-        {ML1 nmos 1 8 1 leg1 vb ladder1} \
-        {ML0 nmos 1 8 1 leg0 vb ladder0} \
-        {MLT nmos 1 8 1 mid_p vb ladder0} \
-        {DLR nmos 1 8 1 vss vss vss}] \
+        {DLL nmos 0.5 20 1 vss vss vss} \
+        {MU5_0 nmos 0.5 20 1 leg5 vb vss} \
+        {MU4_0 nmos 0.5 20 1 leg4 vb vss} \
+        {MU5_1 nmos 0.5 20 1 leg5 vb vss} \
+        {ML3 nmos 0.5 20 1 leg3 vb vss} \
+        {ML2 nmos 0.5 20 1 leg2 vb ladder2} \
+        {ML1 nmos 0.5 20 1 leg1 vb ladder1} \
+        {ML0 nmos 0.5 20 1 leg0 vb ladder0} \
+        {MLH nmos 0.5 20 1 leg_half vb ladder_half} \
+        {MLT nmos 0.5 20 1 mid_p vb ladder_half} \
+        {MU5_2 nmos 0.5 20 1 leg5 vb vss} \
+        {MU4_1 nmos 0.5 20 1 leg4 vb vss} \
+        {MU5_3 nmos 0.5 20 1 leg5 vb vss} \
+        {DLR nmos 0.5 20 1 vss vss vss}] \
     vss [list \
-        {MS5 nmos 1 8 2 ladder4 vb vss} \
-        {MS4 nmos 1 8 2 ladder3 vb ladder4} \
-        {MS3 nmos 1 8 2 ladder2 vb ladder3} \
-        {MS2 nmos 1 8 2 ladder1 vb ladder2} \
-        {MS1 nmos 1 8 2 ladder0 vb ladder1}] \
+        {MS3 nmos 0.5 20 2 ladder2 vb vss} \
+        {MS2 nmos 0.5 20 2 ladder1 vb ladder2} \
+        {MS1 nmos 0.5 20 2 ladder0 vb ladder1} \
+        {MS0 nmos 0.5 20 2 ladder_half vb ladder0}] \
 ]
 
 # Steering switches and bit inverters
@@ -50,6 +54,9 @@ for {set bit 0} {$bit < 6} {incr bit} {
     lappend switches [list MP$bit nmos 0.5 0.5 1 mid_p t${bit}_b leg$bit]
     lappend switches [list MIN$bit nmos 0.15 0.13 1 t${bit}_b t$bit vss]
 }
+lappend switches {MNH nmos 0.5 0.5 1 mid_n th_b leg_half} \
+    {MPH nmos 0.5 0.5 1 mid_p th leg_half} \
+    {MINH nmos 0.15 0.13 1 th_b th vss}
 lappend layout_rows vss $switches
 
 set pmos [list \
@@ -59,6 +66,7 @@ set pmos [list \
 for {set bit 0} {$bit < 6} {incr bit} {
     lappend pmos [list MIP$bit pmos 0.3 0.13 1 t${bit}_b t$bit vdd]
 }
+lappend pmos {MIPH pmos 0.3 0.13 1 th_b th vdd}
 lappend layout_rows vdd $pmos
 
 # Place the rows and route them to trunks, capacitor nets rightmost
@@ -103,6 +111,6 @@ rect via5 [expr {$island_x - 0.31}] [expr {$y_mid - 0.31}] [expr {$island_x + 0.
 rect metal6 [expr {$island_x - 1.0}] [expr {$y_mid - 1.0}] [expr {$cap_left + 6.0}] [expr {$y_mid + 1.0}]
 
 # Draw the trunks and write the cell
-draw_trunks $nets {vdd vss vb inp inn out t0 t1 t2 t3 t4 t5}
+draw_trunks $nets {vdd vss vb inp inn out t0 t1 t2 t3 t4 t5 th}
 finish_cell ota
 quit -noprompt
