@@ -77,7 +77,7 @@ make test    # build, unit tests, then signoff run on every configuration in sig
 | netlist/ | SPICE levels above the leaves: ladder, capacitor set (generated), top, trim logic wrapper |
 | rtl/ | trim sequencer and its d_cosim wrapper |
 | scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl) and the sampled-output measurements (measure.tcl) |
-| benches/ | ngspice decks and their Tcl post-processing |
+| benches/ | ngspice decks, their Tcl post-processing and the trim DAC residual bench |
 | signoff/ | sign-off configurations (the filter, and the drawn OTA core), the locked limits and the pending list |
 | tests/ | unit tests of the measurements and the ladder derivation, test inputs and planted faults |
 | doc/ | design notes and the design review |

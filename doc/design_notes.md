@@ -10,6 +10,28 @@ Each entry is a failure met while building the transistor filter, with its cause
 
 **Trim DAC steps were not binary.** The first DAC switched its R-2R leg currents into the first-stage output, where the output resistance of the legs changed with the code and the steps were not binary. The leg currents now go into the two middle nodes of the self-cascode pair, which are low-impedance. The LSB is 0.52 to 0.55 mV referred to the input across the three corners, and the range is +17 mV to -15.6 mV.
 
+**Search residual of 0 to 1 LSB.** A successive-approximation search ends on the last code that still decides one way, so it leaves 0 to 1 LSB of offset at the OTA input. The DAC now has a half-LSB leg that shifts the offset only during the search. The R-2R ladder gained one section below leg 0: a series element (MS0) to a new node (ladder_half), which carries the half leg (MLH) and the termination (MLT), so leg 0 keeps its current and MLH and MLT carry half of it each. The half leg is steered by the new input th, the last port of the cell (vdd vss vb inp inn out t0 to t5 th):
+
+| th | Half leg | Unity-gain offset |
+|---|---|---|
+| high, during the search | to mid_p, beside the termination | half an LSB above the code's own |
+| low, while the filter runs | to mid_n, as a set bit | the code's own |
+
+The search keeps a bit while out stays above vcm with th high, and the filter then runs with th low, which centres the residual on zero. With th high the mid nodes see the currents of the earlier 6-bit ladder at every code. The half leg always adds to one side, so with th low code 32 cannot stay exactly where it was. Nominal sweeps of every code on the schematic (a hand deck of the new and the earlier OTA side by side on one bias cell, tt at 27 C and 1.2 V, ss at -40 C and 1.08 V, ff at 85 C and 1.32 V, kept in the run folder only) show that a higher code lowers the offset and that th high raises it by 0.46, 0.48 and 0.44 LSB. Code 32 with th low sits at +0.63, +0.30 and +1.10 mV, against +0.56, +0.38 and +0.91 mV for the earlier cell.
+
+**Mid-scale step of two LSB from the legs' drain effect.** With the half leg added to the 1/8 um ladder, the residual bench (trim_dac, below) left 6 of 100 samples at fast_hot above 1.5 LSB, the worst at 2.35 LSB, and none at slow_cold (`signoff sim signoff/spodix.toml trim_dac --corner slow_cold,fast_hot --schematic --samples 100`, working tree after commit 85cae74). The mid-scale step was 1.64 LSB on average at slow_cold and 2.60 LSB at fast_hot, with a spread of 0.83 and 0.63 LSB, so most of it was not mismatch. The nominal sweep above gave steps from 0.83 to 2.21 LSB at tt for the earlier cell, each bit too strong against the bits below it, with the largest at 31 to 32. The legs run in weak inversion and saturation, with their drains on the mid nodes at about 0.4 V, and their current still rises with the drain voltage. Deeper legs have their sources on ladder nodes up to 0.14 V above vss, so they see less drain voltage, and each section divides by more than two. In a ladder of the same devices alone at tt with every leg held at one voltage, neighbouring legs differed by a factor of 2.03 near the MSB and 2.14 at the LSB end, and the MSB leg carried 1.07, 1.20 and 1.54 times 32 LSB legs with the legs at 0.25, 0.4 and 0.8 V. The devices of four times the area at the same W/L (2/16 um) left 2 of 100 samples at fast_hot above 1.5 LSB (worst 1.84 LSB), because the mean step there was still 2.19 LSB, and raised the LSB to 0.74 to 0.83 mV at slow_cold. The MSB and bit 4 are now four and two unit devices straight to vss, which all see the same terminals, and bit 3 down to the half leg are an R-2R ladder of the same unit. A unit of 0.5/16 um left no sample above 1.5 LSB (worst 1.05 LSB) with an LSB of 0.59 to 0.73 mV, 0.4/16 um gave a worst of 1.14 LSB and 0.46 to 0.63 mV, and 0.5/20 um gave a worst of 1.02 LSB and 0.51 to 0.60 mV, closest to the earlier LSB. These three ran on hand-edited copies of the schematic netlist. The unit is 0.5/20 um, and the nominal steps are now 0.95 to 1.11 LSB at tt, 0.97 to 1.05 LSB at ss and 0.93 to 1.17 LSB at ff.
+
+**Residual of the search.** trim_dac is a command bench (benches/trim_dac.tcl) that builds its own deck of one OTA in unity gain on the bias cell with a 1 uA reference, inp on a mid-supply source through 1 kOhm, and the code bits and th at the rails. In one ngspice run per mismatch sample it runs the search exactly as the trim logic does, from code 32 with th high, and then reads the final code with th low and codes 0, 63, 31 and 32. It prints trim_residual_lsb (the final offset over the LSB, which is the span from code 0 to code 63 over 63), midscale_step_lsb (the offset at code 31 less that at code 32, over the LSB), trim_code and lsb_mv. The row trim_residual holds the residual within 1.5 LSB in 100 samples at slow_cold and at fast_hot, and midscale_step is a stretch row. A run takes 2 to 4 s of CPU, so the 200 runs add about 10 minutes of CPU time to CI. The operating points run at reltol = 1e-6, because at the configuration's 1e-3 the same operating point came out 10 uV apart depending on its path, and a warning of a singular matrix inside gmin stepping stopped one run of commit 9e1e442 at fast_hot. The runs of the present cell (`signoff sim signoff/spodix.toml trim_dac --corner slow_cold,fast_hot --samples 100`, commit 2270ac0, with `--schematic` for the schematic rows) give:
+
+| Run | Corner | Residual (LSB) | Worst | Over 1.5 LSB | Mid-scale step (LSB), mean and sigma | Mid-scale step range (LSB) | LSB (mV) |
+|---|---|---|---|---|---|---|---|
+| schematic | slow_cold | -0.49 to 0.55 | 0.55 | 0 of 100 | 0.98, 0.44 | -0.21 to 2.11 | 0.50 to 0.56 |
+| schematic | fast_hot | -0.46 to 1.43 | 1.43 | 0 of 100 | 1.15, 0.33 | 0.27 to 1.96 | 0.55 to 0.60 |
+| extracted layout | slow_cold | -0.48 to 0.88 | 0.88 | 0 of 100 | 1.00, 0.46 | -0.14 to 2.10 | 0.50 to 0.55 |
+| extracted layout | fast_hot | -0.45 to 1.07 | 1.07 | 0 of 100 | 1.17, 0.35 | 0.32 to 2.02 | 0.55 to 0.58 |
+
+The extracted cell renumbers the devices, so each sample draws another mismatch than on the schematic, and the two worst cases differ for that reason. The worst schematic sample (fast_hot sample 96) has a mid-scale step of 1.96 LSB and an offset at code 32 only 0.05 mV below vcm with th high, so the search cleared the MSB and ended at code 31. A step above about 2 LSB leaves more than 1.5 LSB for offsets that land just below it, so the residual row is met with little margin in its tail. One more decision after the search was tried in the same bench (`tclsh benches/trim_dac.tcl walk`, a configuration outside signoff/, commit 2270ac0, extracted layout, the same 100 samples a corner): a last reading at the final code with th low that moves the code one LSB towards the null. It left 1 of 100 samples at slow_cold above 1.5 LSB (worst 1.62 LSB) and a worst of 1.35 LSB at fast_hot, with a mean magnitude of 0.72 to 0.76 LSB against 0.25 to 0.29 LSB without it, because it always moves the code and so undoes the centring. The trim logic has no such step.
+
 ## OTA layout
 
 The OTA core is drawn by layout/ota.tcl (`make layout`), which places the kit's own Magic generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim) and writes build/layout/ota.gds. Every device has its own guard ring, the rings of one row share a Metal1 bulk rail, and each drain, source and gate is brought to Metal3 by a via stack and to a Metal3 track in the channel beside its row on a Metal4 stub. Each net has one Metal4 trunk to the right of the rows, where the tracks end. The Miller capacitor CC is drawn in the cell (24 x 24 um) right of the trunks, with out on its Metal5 bottom plate and mid_p on its TopMetal1 top plate, and every port is labelled on its trunk. doc/ota_layout.png shows the cell (`make picture`). The rows are, from the bottom:
@@ -19,14 +41,14 @@ The OTA core is drawn by layout/ota.tcl (`make layout`), which places the kit's 
 | 1 | MTT, MTB, M7T, M7B |
 | 2 | input pair, bottom: dummy, M1B, M2B, M2B, M1B, dummy |
 | 3 | input pair, top: dummy, M1T, M2T, M2T, M1T, dummy |
-| 4 | DAC legs: dummy, ML5 to ML0, MLT, dummy |
-| 5 | DAC series devices MS5 to MS1 |
-| 6 | MN0 to MN5, MP0 to MP5, MIN0 to MIN5 |
-| 7 | M3, M4, M6, MIP0 to MIP5 |
+| 4 | DAC legs: dummy, MU5_0, MU4_0, MU5_1, ML3, ML2, ML1, ML0, MLH, MLT, MU5_2, MU4_1, MU5_3, dummy |
+| 5 | DAC series devices MS3 to MS0 |
+| 6 | MN0 to MN5, MP0 to MP5, MIN0 to MIN5, MNH, MPH, MINH |
+| 7 | M3, M4, M6, MIP0 to MIP5, MIPH |
 
-The input pair is common-centroid. M1B, M2B, M1T and M2T are each drawn as two halves of half the width, in the order A B B A, and the dummies at both row ends have all four terminals on vss. The extracted netlist keeps the halves as two devices, which LVS merges as parallel devices, so the schematic keeps one device for each with its original size. The DAC legs and MLT share one row of identical 1/8 um devices, with dummies at both ends.
+The input pair is common-centroid. M1B, M2B, M1T and M2T are each drawn as two halves of half the width, in the order A B B A, and the dummies at both row ends have all four terminals on vss. The extracted netlist keeps the halves as two devices, which LVS merges as parallel devices, so the schematic keeps one device for each with its original size. Every DAC leg, the units of the MSB and bit 4 and the termination share one row of identical 0.5/20 um devices, with dummies at both ends. The units of each upper bit lie symmetrically about the centre of the row, and the ladder's own legs sit in the middle. The series devices are two fingers of the same unit.
 
-The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk field, because every track runs to the right edge. `signoff run signoff/spodix_ota.toml` on commit 27be4dd finds no violation in the kit's KLayout deck and matches 48 devices and 12 ports. Magic extracts 1,177 fF of wiring capacitance in all, and the nets that the schematic's four estimates stood for are far above them:
+The first core, with the 1/8 um ladder, was 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk field, because every track runs to the right edge. `signoff run signoff/spodix_ota.toml` on commit 27be4dd found no violation in the kit's KLayout deck and matched 48 devices and 12 ports. Magic extracted 1,177 fF of wiring capacitance in all, and the nets that the schematic's four estimates stood for were far above them:
 
 | Net | Estimate removed (fF) | Extracted, total to all nets (fF) |
 |---|---|---|
@@ -35,9 +57,26 @@ The cell is 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk
 | out | 50 | 85 |
 | mid_p | 10 | 112 |
 
-The largest couplings are between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still holds on the extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (the same run, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics). The 1 kHz tone at typical on the extracted core gives -3.11 dB, a supply current of 32.7 uA and an output offset of -0.13 mV, against -3.10 dB and 32.7 uA on the schematic (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit ecf0270).
+The largest couplings were between neighbouring trunks, such as 21 fF from inn to inp and 17 fF from mirror to stage1. The phase margin still held on that extracted core. ota_loop (OTA3 in phase 1 with its feedback network, the ADC switch and 2 pF, OTA1 and OTA2 as held sources) gives 91.9 deg at 2.23 MHz at typical, 93.0 deg at 2.36 MHz at slow_cold and 91.1 deg at 2.20 MHz at fast_hot (the same run, extracted layout). The filter's own loop bench on the extracted core gives 92.1 to 98.7 deg at typical, with OTA3 in phase 1 lowest at 92.1 deg and 2.11 MHz (`signoff sim signoff/spodix.toml loop --corner typical`, commit ecf0270, extracted OTA with the other cells from their schematics). The 1 kHz tone at typical on the extracted core gives -3.11 dB, a supply current of 32.7 uA and an output offset of -0.13 mV, against -3.10 dB and 32.7 uA on the schematic (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit ecf0270).
 
 The figures above were taken with the bench's gates and bias cell still simulated from their schematics. Now that those cells are drawn, signoff judges core_phase_margin with every cell of the bench extracted (see Gate and bias layouts).
+
+**The unit DAC widened the core to 387 um.** The row of DAC legs holds fourteen devices of 20 um length, and the channel of every other row runs to the trunk field right of it, so the cell is now 387.3 x 139.4 um (53,970 um2), 2.4 times the first core, and most of the new area is empty beside the shorter rows. `signoff run signoff/spodix_ota.toml -j 1` on commit 9e1e442 finds no violation in the kit's KLayout deck, matches 56 devices and 13 ports, still catches the planted lvs_finger fault and ends in SIGNOFF PASS. The longer tracks bring the wiring capacitance to 3,302 fF in all:
+
+| Net | Extracted, first core (fF) | Extracted, commit 9e1e442 (fF) |
+|---|---|---|
+| stage1 | 84 | 228 |
+| tail | 45 | 123 |
+| out | 85 | 181 |
+| mid_p | 112 | 269 |
+
+inn and inp now couple by 67 fF and vb carries 295 fF, 271 fF of it to vss. The same run gives core_phase_margin on the extracted cells:
+
+| Corner | Phase margin (deg) | Crossover (MHz) | First core, commit f497046 (deg) |
+|---|---|---|---|
+| typical | 90.3 | 2.29 | 92.4 |
+| slow_cold | 91.9 | 2.47 | 93.7 |
+| fast_hot | 88.7 | 2.28 | 91.4 |
 
 **The kit's device generators broke the KLayout deck.** The first drawn core had 260 markers in eight rules. The gate contact sat too close to the drain and source contacts of the 0.13 um devices (M1.b, M2.b, V1.b), the guard ring was within 0.3 um of the gate once the top gate contact was left out (pSD.i, pSD.j, M1.e), the Metal1 of the 0.15 and 0.3 um wide strips was under the area rule (M1.d), and the wells of neighbouring PMOS devices were 0.08 um apart (NW.b). The script now passes gate_to_polycont = 0.36 um and a guard distance of 0.4 um (0.7 um for devices under 0.5 um wide) to the generator, widens the Metal1 of narrow strips and leaves 1.8 um between PMOS devices, and the deck finds nothing.
 
