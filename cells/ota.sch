@@ -24,6 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail_mid}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {tail, 2 units (2.1 uA) on vb, self-cascode for output resistance, 0.18 V headroom at slow_cold} 110 -20 0 0 0.2 0.2 {}
+T {each finger is the bias cell's 8/1 over 2/2 unit, drawn apart because a wider finger carries more current per um} 110 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MTB l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l5 lab=vb}
 C {lab_pin.sym} 20 130 0 1 {name=l6 lab=tail_mid}
@@ -62,18 +63,20 @@ C {lab_pin.sym} 480 -700 0 0 {name=l29 lab=mirror}
 C {lab_pin.sym} 520 -730 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 520 -670 0 1 {name=l31 lab=mirror}
 C {lab_pin.sym} 520 -700 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=M6 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=M6 l=0.5u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -700 0 0 {name=l33 lab=stage1}
 C {lab_pin.sym} 1020 -730 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 1020 -670 0 1 {name=l35 lab=out}
 C {lab_pin.sym} 1020 -700 0 1 {name=l36 lab=vdd}
 T {second stage, wide for weak inversion: gm about 140 uS at 6.5 uA sets the second pole} 1110 -720 0 0 0.2 0.2 {}
+T {three 8u fingers, the fewest within the models' 10 um finger range, since each finger extracts as a device} 1110 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M7T l=1u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=l37 lab=vb}
 C {lab_pin.sym} 1020 -430 0 1 {name=l38 lab=out}
 C {lab_pin.sym} 1020 -370 0 1 {name=l39 lab=sink_mid}
 C {lab_pin.sym} 1020 -400 0 1 {name=l40 lab=vss}
 T {second-stage sink, 6 units (6.5 uA), self-cascode because a single NMOS has an Early voltage of only 2 to 4 V} 1110 -420 0 0 0.2 0.2 {}
+T {unit fingers kept apart, as in the tail} 1110 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -240 0 0 {name=M7B l=2u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -240 0 0 {name=l41 lab=vb}
 C {lab_pin.sym} 1020 -270 0 1 {name=l42 lab=sink_mid}

@@ -62,7 +62,7 @@ lappend layout_rows vss $switches
 set pmos [list \
     {M3 pmos 2 2 1 mirror mirror vdd} \
     {M4 pmos 2 2 1 stage1 mirror vdd} \
-    {M6 pmos 4 0.5 6 out stage1 vdd}]
+    {M6 pmos 8 0.5 3 out stage1 vdd}]
 for {set bit 0} {$bit < 6} {incr bit} {
     lappend pmos [list MIP$bit pmos 0.3 0.13 1 t${bit}_b t$bit vdd]
 }
