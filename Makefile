@@ -10,7 +10,7 @@ DRAWN := ota tgate tgate_small bias
 LAYOUT := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout picture caps tone test unit signoff speed crossings clean
+.PHONY: all netlists rtl layout picture caps tone test unit signoff speed trim-gain crossings clean
 
 all: netlists rtl layout
 
@@ -48,13 +48,18 @@ caps:
 tone: all
 	signoff sim signoff/spodix.toml tone_1k --corner typical
 
-# CPU seconds a clock period on the 20-period slice, against commit 18d141a or REFERENCE
+# CPU time of one trim run at typical (mismatch sample 1) beside the same run at commit
+# 85cae74 or REFERENCE, both at once
 speed: all
 	tclsh scripts/speed.tcl $(REFERENCE)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_high,ff_slow_passives,ss_fast_passives
 JOBS ?= 4
+
+# Trim loop gain over 200 mismatch samples at slow_cold, outside CI
+trim-gain: all
+	signoff sim benches/trim_gain_mismatch.toml trim_gain --corner slow_cold -j $(JOBS) --out build/trim_gain
 
 crossings: all
 	signoff sim benches/crossings.toml clkgen loop tone_1k --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/nominal

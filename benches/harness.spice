@@ -9,10 +9,10 @@ vref vref 0 {vdd/2}
 rvcm vref vcm 1k
 iref vdd ibias 1u
 
-* Clock, rising half a period in; reset released at t_release
+* Clock, rising half a period in; reset released at t_release and asserted again at t_reset
 vclk clk_src 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
+vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd} {t_reset} {vdd} {t_reset+2n} 0)
 rrst rst_src rst_n 100
 
 * Tone through the source impedance
@@ -40,24 +40,7 @@ xcadc adc 0 cap_cmim w=36.5u l=36.5u m=1
 + v(xdut.xladder.f33)={vdd/2}
 
 * Filter and trim logic
-xdut vdd 0 vcm ibias clk in out run ramp1 ramp2 ramp3 sel1 sel2 sel3
+xdut vdd 0 vcm ibias clk in out run ramp1 ramp2 ramp3
 + a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 cmp spodix
-xlogic vdd 0 clk rst_n cmp run ramp1 ramp2 ramp3 sel1 sel2 sel3
+xlogic vdd 0 clk rst_n cmp run ramp1 ramp2 ramp3
 + a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 done spodix_logic
-
-* Step limiter, a simulation aid with no part in the filter
-* An OTA under trim ramps open loop into a supply rail in phase 1, and a long step
-* across that corner lets the Newton iterates run far past the supplies until the PSP
-* model returns NaN, from which ngspice cannot retry. While lim_en is high, a 3 MHz
-* sine current into a lone 1 pF capacitor holds the truncation-error step near 50 ns
-* (51 ns at most in a test deck of the limiter alone). lim_en is high in the first 1.25
-* periods, where the plates leave their initial values, and during the search from each
-* rising clk edge to 0.04 periods after the next falling one (runs stopped from 2.2 to
-* 8.6 us after that edge where the step was free). Both clk edges are breakpoints of its
-* source, so a time point falls on each and lim_en rises there. Elsewhere its current
-* is zero, the capacitor holds its charge and the step is free up to 1 us.
-blim_en lim_en 0 v = (time < 1.25*period) || ((v(rst_n) > vdd/2) && (v(done) < vdd/2)
-+ && ((time/period - floor(time/period) >= 0.5) || (time/period - floor(time/period) < 0.04))) ? 1 : 0
-blim 0 lim i = v(lim_en) * 1u * sin(2*3.14159265*3e6*time)
-clim lim 0 1p
-rlim lim 0 1e12

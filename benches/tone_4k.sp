@@ -1,7 +1,7 @@
 Spodix 4 kHz tone
 
 .param period=26.4620u fin=4000 amplitude=0.2
-.param t_release={2*tstop} tstop={60*period}
+.param t_release={2*tstop} t_reset={3*tstop} tstop={60*period}
 .include harness.spice
 
 * rst_n stays low, so the filter runs with every trim code at mid-scale from the start;

@@ -1,6 +1,7 @@
 * Spodix ladder
 
 .include spodix_caps.spice
+.include spodix_trim_loop.spice
 
 * Three return-to-zero differentiators in the observer ladder. y1 to y2 to y3 are
 * differentiating branches, y2 to y1 and y3 to y2 direct ones, and every OTA has a
@@ -10,7 +11,7 @@
 * top ties n1..n3 to g1..g3.
 .subckt spodix_ladder vdd vss vcm in y1 y2 y3 n1 n2 n3 g1 g2 g3 vb1 vb2 vb3
 + pa pab p1 p1b p2 p2b r1 r1b r2 r2b r3 r3b s1 s1b s2 s2b s3 s3b
-+ a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5
++ a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 tap
 
 * Switches that sample an OTA output onto a floating plate open first, on the
 * advanced phase pa. The input switches open about 3 ns later on p1, so that
@@ -24,9 +25,11 @@
 * virtual ground in phase 1.
 
 * OTAs, non-inverting inputs on vcm
-xota1 vdd vss vb1 vcm n1 y1 a0 a1 a2 a3 a4 a5 ota
-xota2 vdd vss vb2 vcm n2 y2 b0 b1 b2 b3 b4 b5 ota
-xota3 vdd vss vb3 vcm n3 y3 c0 c1 c2 c3 c4 c5 ota
+* The DAC's half-LSB input follows the OTA's own trim loop, so that the search's
+* one-way rounding is centred on the null.
+xota1 vdd vss vb1 vcm n1 y1 a0 a1 a2 a3 a4 a5 s1 ota
+xota2 vdd vss vb2 vcm n2 y2 b0 b1 b2 b3 b4 b5 s2 ota
+xota3 vdd vss vb3 vcm n3 y3 c0 c1 c2 c3 c4 c5 s3 ota
 
 * Feedback capacitors and their reset switches
 xcf1 g1 y1 cap_cmim w={cf1_w} l={cf1_l} m=1
@@ -36,10 +39,8 @@ xrst1 y1 g1 r1 r1b vdd vss tgate_small
 xrst2 y2 g2 r2 r2b vdd vss tgate_small
 xrst3 y3 g3 r3 r3b vdd vss tgate_small
 
-* Virtual-ground shorts for the trim
-xsh1 vcm g1 s1 s1b vdd vss tgate_small
-xsh2 vcm g2 s2 s2b vdd vss tgate_small
-xsh3 vcm g3 s3 s3b vdd vss tgate_small
+* Trim loop: virtual-ground shorts and the feedback paths
+xtrim vdd vss vcm y1 y2 y3 g1 g2 g3 s1 s1b s2 s2b s3 s3b tap spodix_trim_loop
 
 * OTA1: self-loop, y2 direct, input differentiating
 xcs11 g1 f11 cap_cmim w={cs11_w} l={cs11_l} m=1

@@ -1,6 +1,6 @@
 * Spodix trim logic
 
-.subckt spodix_logic vdd vss clk rst_n cmp run ramp1 ramp2 ramp3 sel1 sel2 sel3
+.subckt spodix_logic vdd vss clk rst_n cmp run ramp1 ramp2 ramp3
 + a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 done
 
 * input receivers
@@ -18,7 +18,7 @@ ainv_cmp d_cmp_n d_cmp inverter
 
 * trim sequencer
 acore [d_clk d_rst_n d_cmp]
-+ [d_run_n d_ramp3 d_ramp2 d_ramp1 d_sel3 d_sel2 d_sel1
++ [d_run_n d_ramp3 d_ramp2 d_ramp1
 +  d_a5_n d_a4 d_a3 d_a2 d_a1 d_a0 d_b5_n d_b4 d_b3 d_b2 d_b1 d_b0
 +  d_c5_n d_c4 d_c3 d_c2 d_c1 d_c0 d_done] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spodix_trim.vvp"]
@@ -29,9 +29,6 @@ acore [d_clk d_rst_n d_cmp]
 ainv_ramp1 d_ramp1 d_ramp1_n inverter
 ainv_ramp2 d_ramp2 d_ramp2_n inverter
 ainv_ramp3 d_ramp3 d_ramp3_n inverter
-ainv_sel1 d_sel1 d_sel1_n inverter
-ainv_sel2 d_sel2 d_sel2_n inverter
-ainv_sel3 d_sel3 d_sel3_n inverter
 ainv_a0 d_a0 d_a0_n inverter
 ainv_a1 d_a1 d_a1_n inverter
 ainv_a2 d_a2 d_a2_n inverter
@@ -51,10 +48,10 @@ ainv_done d_done d_done_n inverter
 .model inverter d_inverter(rise_delay=1n fall_delay=1n)
 
 * output bridges
-aout [d_run_n d_ramp1_n d_ramp2_n d_ramp3_n d_sel1_n d_sel2_n d_sel3_n
+aout [d_run_n d_ramp1_n d_ramp2_n d_ramp3_n
 +  d_a0_n d_a1_n d_a2_n d_a3_n d_a4_n d_a5_n d_b0_n d_b1_n d_b2_n d_b3_n d_b4_n d_b5_n
 +  d_c0_n d_c1_n d_c2_n d_c3_n d_c4_n d_c5_n d_done_n]
-+ [run_n ramp1_n ramp2_n ramp3_n sel1_n sel2_n sel3_n
++ [run_n ramp1_n ramp2_n ramp3_n
 +  a0_n a1_n a2_n a3_n a4_n a5_n b0_n b1_n b2_n b3_n b4_n b5_n
 +  c0_n c1_n c2_n c3_n c4_n c5_n done_n] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
@@ -65,9 +62,6 @@ xrun   run   run_n   vdd vss sg13g2_inv_2
 xramp1 ramp1 ramp1_n vdd vss sg13g2_inv_2
 xramp2 ramp2 ramp2_n vdd vss sg13g2_inv_2
 xramp3 ramp3 ramp3_n vdd vss sg13g2_inv_2
-xsel1  sel1  sel1_n  vdd vss sg13g2_inv_2
-xsel2  sel2  sel2_n  vdd vss sg13g2_inv_2
-xsel3  sel3  sel3_n  vdd vss sg13g2_inv_2
 xa0 a0 a0_n vdd vss sg13g2_inv_1
 xa1 a1 a1_n vdd vss sg13g2_inv_1
 xa2 a2 a2_n vdd vss sg13g2_inv_1

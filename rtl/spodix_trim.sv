@@ -6,7 +6,6 @@ module spodix_trim (
   input  logic       cmp,
   output logic       run,
   output logic [2:0] ramp,
-  output logic [2:0] sel,
   output logic [5:0] code1,
   output logic [5:0] code2,
   output logic [5:0] code3,
@@ -122,18 +121,19 @@ module spodix_trim (
   end
 
   // Launch the switch controls in phase 2
-  // They drive reset, short and multiplexer switches, so they must not move in
-  // phase 1. Each is decoded from the step that the next rising edge enters,
-  // which gives phase 1 the same controls as a launch at that rising edge.
+  // They drive the reset, short, trim-feedback and comparator input switches,
+  // so they must not move in phase 1. Each is decoded from the step that the
+  // next rising edge enters, which gives phase 1 the same controls as a launch
+  // at that rising edge. run rises for the flush step, because the clock
+  // generator holds every OTA in reset for one period after run rises, from
+  // this step or from a reset, and done follows when the filter runs.
   always_ff @(negedge clk or negedge search_rst_n) begin
     if (!search_rst_n) begin
       run  <= 1'b1;
       ramp <= 3'b000;
-      sel  <= 3'b000;
     end else begin
-      run  <= step_next == FINISHED;
+      run  <= step_next == FLUSH || step_next == FINISHED;
       ramp <= step_next == DECIDE ? one_hot(ota_next) : 3'b000;
-      sel  <= step_next == SETTLE || step_next == DECIDE ? one_hot(ota_next) : 3'b000;
     end
   end
 

@@ -496,12 +496,13 @@ proc measure::window_edges {name window falling references} {
     lrange $edges [expr {$available + $first}] [expr {$available + $last}]
 }
 
-# Periods from release to done, the output one period after done, the codes found, and for
+# Periods from release to done, the output one period after done, the largest swing of the
+# OTA outputs from vcm during the search, the codes found, and for
 # each window the settled offset in mV with its standard error, or the spread of a flat
 # record, as NAME_sigma_mv for NAME_mv. A window's own order and tolerance override those
 # given here. With poles, every window is fitted at those poles instead of free ones.
 proc measure::trim_figures {path windows {order 3} {tolerance 0.05} {poles {}}} {
-    lassign [read_wrdata $path 23] times columns
+    lassign [read_wrdata $path 26] times columns
     lassign $columns out clk vcm done rst_n
     lassign [edges $times $clk] falling period vdd
     set t_release [first_rise $times $rst_n [expr {$vdd / 2}] rst_n]
@@ -530,6 +531,7 @@ proc measure::trim_figures {path windows {order 3} {tolerance 0.05} {poles {}}} 
     }
 
     dict set figures cycles [expr {($t_done - $t_release) / $period}]
+    dict set figures search_swing_mv [swing_mv $times [lrange $columns 23 25] $vcm $t_release $t_done]
     dict set figures out_after_done_mv [levels_mv $times $out $vcm [window_edges out_after_done_mv {done 1 1} $falling $references]]
 
     # Codes read at the end of the run
@@ -543,6 +545,46 @@ proc measure::trim_figures {path windows {order 3} {tolerance 0.05} {poles {}}} 
         dict set figures $name $code
     }
     return $figures
+}
+
+# Output after rst_n falls again in the middle of a search: the settled offset over a
+# window of falling edges counted from that fall {reset first count ?tolerance?}, fitted at
+# the poles, its standard error, and the output one period after the fall, in mV
+proc measure::recovery_figures {path window poles} {
+    lassign [read_wrdata $path 4] times columns
+    lassign $columns out clk vcm rst_n
+    lassign [edges $times $clk] falling period vdd
+    set t_release [first_rise $times $rst_n [expr {$vdd / 2}] rst_n]
+    set t_reset [lindex [lmap t [crossings $times $rst_n [expr {$vdd / 2}] fall] {
+        if {$t > $t_release} {set t} else continue
+    }] 0]
+    if {$t_reset eq ""} { error "rst_n never falls after its release" }
+    set references [dict create reset $t_reset]
+    lassign [lrange $window 3 3] tolerance
+    if {$tolerance eq ""} { set tolerance 0.05 }
+    try {
+        set levels [levels_mv $times $out $vcm [window_edges reset_recovery_mv [lrange $window 0 2] $falling $references]]
+        lassign [level_at_poles $levels $poles $tolerance] level uncertainty
+    } on error message {
+        error "window reset_recovery_mv: $message"
+    }
+    dict create reset_recovery_mv $level reset_recovery_sigma_mv $uncertainty \
+        out_after_reset_mv [levels_mv $times $out $vcm [window_edges out_after_reset_mv {reset 1 1} $falling $references]]
+}
+
+# Largest distance of any of the outputs from vcm between two times, in mV
+proc measure::swing_mv {times outputs vcm from to} {
+    if {$to <= $from} { error "the swing window ends before it starts" }
+    set largest -1.0
+    foreach output $outputs {
+        foreach t $times v $output m $vcm {
+            if {$t >= $from && $t <= $to} {
+                set largest [expr {max($largest, abs($v - $m))}]
+            }
+        }
+    }
+    if {$largest < 0} { error "no time point between [format %.6g $from] and [format %.6g $to] s" }
+    expr {1000.0 * $largest}
 }
 
 proc measure::print {figures} {

@@ -1,9 +1,7 @@
 #!/usr/bin/env tclsh
-# Slice speed against a reference commit
+# Trim run speed against a reference commit
 
 namespace eval speed {
-    variable config benches/speed.toml
-    variable bench speed
     variable corner typical
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -16,20 +14,24 @@ proc speed::read_text {path what} {
     return $text
 }
 
-# Analysis time that ngspice's rusage prints, in seconds
-proc speed::analysis_seconds {path} {
+# CPU seconds (user and system) of a run whose log ends in bash's time line "U S" and
+# a line "status N" with the exit status of signoff sim
+proc speed::cpu_seconds {path} {
     variable number
-    set lines [regexp -all -inline -line {^.*Total analysis time.*$} [read_text $path "ngspice log"]]
-    if {[llength $lines] != 1} { error "$path holds [llength $lines] lines of total analysis time, not one" }
-    set line [string trim [lindex $lines 0]]
-    if {![regexp {^Total analysis time \(seconds\) = (\S+)$} $line -> seconds] || ![regexp $number $seconds] || $seconds <= 0} {
-        error "$path: no positive number of seconds in '$line'"
+    set lines [split [string trim [read_text $path "run log"]] \n]
+    if {![regexp {^status (\d+)$} [lindex $lines end] -> status]} { error "$path does not end in the run's exit status" }
+    if {$status != 0} { error "the run of $path ended with status $status" }
+    set fields [regexp -all -inline {\S+} [lindex $lines end-1]]
+    if {[llength $fields] != 2 || ![regexp $number [lindex $fields 0]] || ![regexp $number [lindex $fields 1]]} {
+        error "$path holds no line of user and system seconds before its status"
     }
+    set seconds [expr {[lindex $fields 0] + [lindex $fields 1]}]
+    if {$seconds <= 0} { error "$path: no positive CPU time" }
     return $seconds
 }
 
-# Clock periods of a slice deck, from its tstop={N*period}
-proc speed::slice_periods {deck} {
+# Clock periods of a deck, from its tstop={N*period}
+proc speed::deck_periods {deck} {
     set text [read_text $deck deck]
     if {![regexp {\mtstop\s*=\s*\{\s*([0-9]+)\s*\*\s*period\s*\}} $text -> periods] || $periods < 1} {
         error "$deck sets no tstop={N*period}"
@@ -37,51 +39,13 @@ proc speed::slice_periods {deck} {
     return $periods
 }
 
-proc speed::seconds_per_period {seconds periods} {
-    variable number
-    if {![regexp $number $seconds] || $seconds <= 0} { error "analysis time '$seconds' is not a positive number" }
-    if {![string is integer -strict $periods] || $periods < 1} { error "a slice of '$periods' periods" }
-    expr {double($seconds) / $periods}
-}
-
-# The single run.log below a sign-off run folder
-proc speed::run_log {folder} {
-    if {![file isdirectory $folder]} { error "no run folder $folder" }
-    set found {}
-    set pending [list $folder]
-    while {[llength $pending]} {
-        set pending [lassign $pending directory]
-        lappend found {*}[glob -nocomplain -types f -directory $directory run.log]
-        lappend pending {*}[glob -nocomplain -types d -directory $directory *]
-    }
-    if {[llength $found] != 1} { error "$folder holds [llength $found] run.log files, not one" }
-    lindex $found 0
-}
-
 proc speed::run {args} {
     puts "+ [join $args]"
     if {[catch {exec {*}$args >@ stdout 2>@ stderr} message]} { error "[lindex $args 0] failed: $message" }
 }
 
-# Run the slice in one tree and return its analysis seconds
-proc speed::simulate {tree} {
-    variable config
-    variable bench
-    variable corner
-    puts "simulate the $bench slice at $corner in $tree"
-    set folder [file join $tree build signoff "[file rootname [file tail $config]].sim.$bench"]
-    cd $tree
-    run signoff sim $config $bench --corner $corner
-    set log [run_log $folder]
-    set seconds [analysis_seconds $log]
-    puts "analysis time $seconds s in $log"
-    return $seconds
-}
-
-# Worktree of the reference commit with the current slice deck and its configuration
+# Worktree of the reference commit, built
 proc speed::prepare_reference {root hash} {
-    variable config
-    variable bench
     set tree [file join $root build speed reference]
 
     # Replace the tree of an earlier run, and forget one that make clean removed
@@ -89,36 +53,42 @@ proc speed::prepare_reference {root hash} {
     run git -C $root worktree prune
     file mkdir [file dirname $tree]
     run git -C $root worktree add --detach $tree $hash
-
-    # Same deck and configuration as the current tree, which includes the reference's own
-    foreach path [list [file join benches $bench.sp] $config] {
-        file copy -force [file join $root $path] [file join $tree $path]
-    }
-
     run make -C $tree
     return $tree
 }
 
 proc speed::main {arguments} {
-    variable config
-    variable bench
     variable corner
     if {[llength $arguments] > 1} { error "usage: speed.tcl ?COMMIT?" }
-    set commit [expr {[llength $arguments] ? [lindex $arguments 0] : "18d141a"}]
+    set commit [expr {[llength $arguments] ? [lindex $arguments 0] : "85cae74"}]
     set root [file dirname [file dirname [file normalize [info script]]]]
-
-    # Check the inputs before the first slice
-    set periods [slice_periods [file join $root benches $bench.sp]]
     if {[catch {exec git -C $root rev-parse --verify --quiet "$commit^{commit}"} hash]} { error "no commit '$commit'" }
-    read_text [file join $root $config] configuration
 
-    # One slice after the other, so that neither slows the other
-    set current [seconds_per_period [simulate $root] $periods]
-    set reference [seconds_per_period [simulate [prepare_reference $root $hash]] $periods]
+    # Both trees, each with its own trim bench
+    set trees [list $root [prepare_reference $root $hash]]
+    set periods [lmap tree $trees {deck_periods [file join $tree benches trim.sp]}]
 
-    puts "$periods-period $bench slice at $corner, run in the current tree and then at the reference commit $hash"
-    puts [format "cpu_s_per_period = %.6g" $current]
-    puts [format "reference_cpu_s_per_period = %.6g" $reference]
+    # Start both runs together, so that both see the same load
+    set pids {}
+    foreach tree $trees name {current reference} {
+        set log [file join $root build speed $name.log]
+        set command "TIMEFORMAT='%U %S'; time signoff sim signoff/spodix.toml trim --corner $corner --samples 1 --out '[file join $root build speed $name]'"
+        puts "simulate the trim bench at $corner, mismatch sample 1, in $tree"
+        lappend pids [exec bash -c "cd '$tree' && { $command ; echo \"status \$?\" ; } > '$log' 2>&1" &]
+    }
+    foreach pid $pids {
+        catch {exec bash -c "while kill -0 $pid 2>/dev/null; do sleep 10; done"}
+    }
+    set seconds [lmap name {current reference} {cpu_seconds [file join $root build speed $name.log]}]
+
+    lassign $seconds current reference
+    lassign $periods current_periods reference_periods
+    puts "trim bench at $corner, mismatch sample 1, run side by side in the current tree and at $hash,"
+    puts "CPU time of each signoff sim with its children"
+    puts [format "cpu_s = %.6g" $current]
+    puts [format "cpu_s_per_period = %.6g" [expr {$current / $current_periods}]]
+    puts [format "reference_cpu_s = %.6g" $reference]
+    puts [format "reference_cpu_s_per_period = %.6g" [expr {$reference / $reference_periods}]]
     puts [format "cpu_ratio = %.6g" [expr {$current / $reference}]]
 }
 

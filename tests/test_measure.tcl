@@ -153,6 +153,13 @@ check "standard errors" {[dict get $figures offset_sigma_mv] < 1e-3 && [dict get
 check "periods to done" {abs([dict get $figures cycles] - 22.5) < 1e-3}
 check "output one period after done" {abs([dict get $figures out_after_done_mv] - (-0.8 + [cases::ring_mv 1.25 5.0])) < 1e-3}
 check "codes in bit order" {[dict get $figures code1] == 41 && [dict get $figures code2] == 19 && [dict get $figures code3] == 58}
+check "search swing of y2, not of y3 outside the search" {abs([dict get $figures search_swing_mv] - 123.0) < 1e-6}
+cases::trim $path 4.5 -0.8 41 22.5 {41 19 58} 5.0 120 {-150.0 120.0 40.0}
+check "search swing below vcm on y1" {abs([dict get [measure::trim_figures $path $windows] search_swing_mv] - 150.0) < 1e-6}
+cases::trim $path 4.5 -0.8 41 22.5 {41 19 58} 5.0 120 {40.0 -120.0 150.0}
+check "search swing in the other order" {abs([dict get [measure::trim_figures $path $windows] search_swing_mv] - 150.0) < 1e-6}
+check_error "swing refuses an empty window" {measure::swing_mv {0 1 2} {{0.6 0.6 0.6}} {0.6 0.6 0.6} 1.2 1.8} "*no time point*"
+check_error "swing refuses a reversed window" {measure::swing_mv {0 1 2} {{0.6 0.6 0.6}} {0.6 0.6 0.6} 2 1} "*ends before it starts*"
 cases::trim $path -0.8 4.5 41 22.5 {41 19 58}
 set figures [measure::trim_figures $path $windows]
 check "offsets in the other order" {abs([dict get $figures offset_before_mv] + 0.8) < 1e-3 && abs([dict get $figures offset_mv] - 4.5) < 1e-3}
@@ -173,27 +180,34 @@ check_error "trim refuses a run too short before release" {measure::trim_figures
 check_error "trim refuses a window too short for the fit" {measure::trim_figures $path {offset_mv {done 2 13}}} "*window offset_mv: *14 samples*"
 check_error "trim refuses a window across done" {measure::trim_figures $path {offset_mv {done -2 29}}} "*straddles done*"
 check_error "trim refuses an unknown reference" {measure::trim_figures $path {offset_mv {start 2 29}}} "*release or done*"
-check_error "trim refuses a garbled file" {measure::trim_figures [file join $here cases garbled.dat] $windows} "*expected 46 numbers*"
+check_error "trim refuses a garbled file" {measure::trim_figures [file join $here cases garbled.dat] $windows} "*expected 52 numbers*"
 check_error "trim refuses a missing file" {measure::trim_figures [file join $scratch none.dat] $windows} "*no waveform*"
 
-# Slice speed from ngspice logs
+# Output after a reset in the middle of the search
+set path [file join $scratch recovery.dat]
+set poles [list [list [expr {0.95 * cos(2 * acos(-1.0) * 850.0 / 37790.0)}] [expr {0.95 * sin(2 * acos(-1.0) * 850.0 / 37790.0)}]] {0.85 0.0}]
+cases::recovery $path -1.7 3 15
+set figures [measure::recovery_figures $path {reset 3 20} $poles]
+check "settled offset after a reset" {abs([dict get $figures reset_recovery_mv] + 1.7) < 1e-3}
+check "output one period after the reset" {abs([dict get $figures out_after_reset_mv] - (-1.7 + [cases::ring_mv 1.25 5.0])) < 1e-3}
+cases::recovery $path 2.4 3 15 -8.0
+check "settled offset of the other sign under another ring" {abs([dict get [measure::recovery_figures $path {reset 3 20} $poles] reset_recovery_mv] - 2.4) < 1e-3}
+check_error "recovery refuses a window across the reset" {measure::recovery_figures $path {reset -3 10} $poles} "*straddles*"
+cases::recovery $path -1.7 3 15 5.0 40 0
+check_error "recovery refuses a run without a second reset" {measure::recovery_figures $path {reset 3 20} $poles} "*never falls*"
+cases::recovery $path -1.7 3 15 5.0 30
+check_error "recovery refuses a run too short after the reset" {measure::recovery_figures $path {reset 3 20} $poles} "*needs 23*"
+check_error "recovery refuses a garbled file" {measure::recovery_figures [file join $here cases garbled.dat] {reset 3 20} $poles} "*expected 8 numbers*"
+check_error "recovery refuses a missing file" {measure::recovery_figures [file join $scratch none.dat] {reset 3 20} $poles} "*no waveform*"
+
+# Trim run speed from the logs of make speed
 source [file join $root scripts speed.tcl]
 set logs [file join $here cases]
-check "analysis time of a known log" {[speed::analysis_seconds [file join $logs speed_run.log]] == 244.135}
-check "seconds a period of the known log" {abs([speed::seconds_per_period [speed::analysis_seconds [file join $logs speed_run.log]] 20] - 12.20675) < 1e-9}
-check "periods of the slice deck" {[speed::slice_periods [file join $root benches speed.sp]] == 20}
-check_error "speed refuses a garbled time line" {speed::analysis_seconds [file join $logs speed_garbled.log]} "*no positive number of seconds*"
-check_error "speed refuses a stopped run" {speed::analysis_seconds [file join $logs speed_stopped.log]} "*0 lines of total analysis time*"
-check_error "speed refuses a missing log" {speed::analysis_seconds [file join $logs none.log]} "*no ngspice log*"
-check_error "speed refuses a zero time" {speed::seconds_per_period 0.0 20} "*not a positive number*"
-check_error "speed refuses a deck without tstop" {speed::slice_periods [file join $root benches harness.spice]} "*no tstop*"
-check_error "speed refuses a run folder without a log" {speed::run_log $logs} "*0 run.log files*"
-set folder [file join $scratch speed_run]
-file delete -force $folder
-file mkdir [file join $folder spec speed typical]
-file copy [file join $logs speed_run.log] [file join $folder spec speed typical run.log]
-check "run log found below the run folder" {[speed::run_log $folder] eq [file join $folder spec speed typical run.log]}
-file mkdir [file join $folder spec speed slow_cold]
-file copy [file join $logs speed_run.log] [file join $folder spec speed slow_cold run.log]
-check_error "speed refuses two run logs" {speed::run_log $folder} "*2 run.log files*"
+check "CPU time of a known log" {abs([speed::cpu_seconds [file join $logs speed_cpu.log]] - 154.0) < 1e-9}
+check "periods of the trim deck" {[speed::deck_periods [file join $root benches trim.sp]] == 47}
+check_error "speed refuses a failed run" {speed::cpu_seconds [file join $logs speed_failed.log]} "*ended with status 1*"
+check_error "speed refuses a garbled time line" {speed::cpu_seconds [file join $logs speed_garbled.log]} "*no line of user and system seconds*"
+check_error "speed refuses a log without a status" {speed::cpu_seconds [file join $here cases garbled.dat]} "*exit status*"
+check_error "speed refuses a missing log" {speed::cpu_seconds [file join $logs none.log]} "*no run log*"
+check_error "speed refuses a deck without tstop" {speed::deck_periods [file join $root benches harness.spice]} "*no tstop*"
 

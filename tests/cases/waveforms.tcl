@@ -80,8 +80,10 @@ proc cases::ring_mv {s amplitude} {
 }
 
 # Trim run: out - vcm rings from t = 0 towards before_mv until release, holds 40 mV while
-# the trim runs, and rings towards after_mv once done; the codes are held throughout
-proc cases::trim {path before_mv after_mv release_periods done_periods codes {ring_mv 5.0} {periods 120}} {
+# the trim runs, and rings towards after_mv once done; the codes are held throughout. The
+# OTA outputs y1 to y3 sit at vcm plus swings_mv during the search, and y3 at vcm + 300 mV
+# before release and after done.
+proc cases::trim {path before_mv after_mv release_periods done_periods codes {ring_mv 5.0} {periods 120} {swings_mv {-87.0 123.0 40.0}}} {
     variable period
     set release [expr {($release_periods + 0.25) * $period}]
     set done [expr {$release + $done_periods * $period}]
@@ -104,5 +106,37 @@ proc cases::trim {path before_mv after_mv release_periods done_periods codes {ri
             lappend columns [step $times [expr {($code >> $bit) & 1 ? 0.0 : 1e9}] 1.2]
         }
     }
+    foreach swing $swings_mv index {1 2 3} {
+        lappend columns [lmap t $times {
+            if {$t >= $release && $t <= $done} {
+                expr {0.6 + 1e-3 * $swing}
+            } elseif {$index == 3} {
+                expr {0.9}
+            } else {
+                expr {0.6}
+            }
+        }]
+    }
     write $path $times $columns
+}
+
+# Reset in the middle of a search: out - vcm holds 250 mV until rst_n falls again, and
+# then rings towards level_mv; rst_n rises at release and falls at reset, in periods
+proc cases::recovery {path level_mv release_periods reset_periods {ring_mv 5.0} {periods 40} {falls 1}} {
+    variable period
+    set release [expr {($release_periods + 0.25) * $period}]
+    set reset [expr {($reset_periods + 0.75) * $period}]
+    lassign [clock_times $periods 1.2 [list $release $reset]] times clk
+    set out {}
+    foreach t $times {
+        if {$t > $reset} {
+            set level [expr {$level_mv + [ring_mv [expr {($t - $reset) / $period}] $ring_mv]}]
+        } else {
+            set level 250.0
+        }
+        lappend out [expr {0.6 + 1e-3 * $level}]
+    }
+    set vcm [lmap t $times {expr {0.6}}]
+    set rst_n [lmap t $times {expr {$t >= $release && ($t < $reset || !$falls) ? 1.2 : 0.0}}]
+    write $path $times [list $out $clk $vcm $rst_n]
 }

@@ -8,16 +8,17 @@ module spodix_trim_tb;
   localparam int  LIMIT  = 100;
   localparam int  DONE   = 24;
 
-  // Expect these {run, ramp, sel} in phase 1 of period j, counted from the
-  // first rising edge after release. The first two periods are the reset
-  // synchroniser's.
-  logic [6:0] expected [DONE + 1] = '{
-    7'b1_000_000, 7'b1_000_000,
-    7'b0_000_001, 7'b0_001_001, 7'b0_001_001, 7'b0_001_001, 7'b0_001_001, 7'b0_001_001, 7'b0_001_001,
-    7'b0_000_010, 7'b0_010_010, 7'b0_010_010, 7'b0_010_010, 7'b0_010_010, 7'b0_010_010, 7'b0_010_010,
-    7'b0_000_100, 7'b0_100_100, 7'b0_100_100, 7'b0_100_100, 7'b0_100_100, 7'b0_100_100, 7'b0_100_100,
-    7'b0_000_000,
-    7'b1_000_000
+  // Expect these {run, ramp} in phase 1 of period j, counted from the first
+  // rising edge after release. The first two periods are the reset
+  // synchroniser's, each OTA's decisions follow one settling period, and run
+  // rises one period before done for the clock generator's flush.
+  logic [3:0] expected [DONE + 1] = '{
+    4'b1_000, 4'b1_000,
+    4'b0_000, 4'b0_001, 4'b0_001, 4'b0_001, 4'b0_001, 4'b0_001, 4'b0_001,
+    4'b0_000, 4'b0_010, 4'b0_010, 4'b0_010, 4'b0_010, 4'b0_010, 4'b0_010,
+    4'b0_000, 4'b0_100, 4'b0_100, 4'b0_100, 4'b0_100, 4'b0_100, 4'b0_100,
+    4'b1_000,
+    4'b1_000
   };
 
   logic       clk   = 1'b0;
@@ -25,7 +26,6 @@ module spodix_trim_tb;
   logic       cmp   = 1'b0;
   logic       run;
   logic [2:0] ramp;
-  logic [2:0] sel;
   logic [5:0] code1;
   logic [5:0] code2;
   logic [5:0] code3;
@@ -61,17 +61,17 @@ module spodix_trim_tb;
     cmp <= decision(ramp);
 
   // Watch the switch controls in phase 1
-  always @(run or ramp or sel)
+  always @(run or ramp)
     if (clk === 1'b1 && rst_n === 1'b1)
-      fail($sformatf("run, ramp or sel moved while clk was high (%b %b %b)", run, ramp, sel));
+      fail($sformatf("run or ramp moved while clk was high (%b %b)", run, ramp));
 
   always @(posedge done)
     t_done = $realtime;
 
   task automatic check_reset(input string when);
-    if ({run, ramp, sel, done} !== 8'b1_000_000_0 || {code1, code2, code3} !== {3{6'd32}})
-      fail($sformatf("%s: run %b ramp %b sel %b done %b codes %0d %0d %0d, not the reset state",
-                     when, run, ramp, sel, done, code1, code2, code3));
+    if ({run, ramp, done} !== 5'b1_000_0 || {code1, code2, code3} !== {3{6'd32}})
+      fail($sformatf("%s: run %b ramp %b done %b codes %0d %0d %0d, not the reset state",
+                     when, run, ramp, done, code1, code2, code3));
   endtask
 
   // Run one search
@@ -102,8 +102,8 @@ module spodix_trim_tb;
     for (int j = 0; j < LIMIT; j++) begin
       @(posedge clk);
       #(PERIOD / 4);
-      if ({run, ramp, sel} !== expected[j < DONE ? j : DONE])
-        fail($sformatf("period %0d: run %b ramp %b sel %b, expected %b", j, run, ramp, sel,
+      if ({run, ramp} !== expected[j < DONE ? j : DONE])
+        fail($sformatf("period %0d: run %b ramp %b, expected %b", j, run, ramp,
                        expected[j < DONE ? j : DONE]));
       if (j <= 3 && {code1, code2, code3} !== {3{6'd32}})
         fail($sformatf("period %0d: codes %0d %0d %0d before the first decision", j, code1,

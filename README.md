@@ -9,11 +9,11 @@ Spodix is a self-trimming third-order Butterworth low-pass switched-capacitor fi
         +---------+  +------------------------------------+
         | clkgen  |<-| spodix_trim (SystemVerilog)        |
         +---------+  +------------------------------------+
-          | pa p1 p2 r s strobe ^ cmp   | codes, run, ramp, sel
+          | pa p1 p2 r s strobe ^ cmp   | codes, run, ramp
           v                     |       v
 in --10k-->[ OTA1 ]--->[ OTA2 ]--->[ OTA3 ]---> out ---> ADC (2 pF)
            ^  ^  |      ^  ^ |      ^  ^ |
-           |  |  +------+  | +------+  | |      mux -> comparator
+           |  |  +------+  | +------+  | |   trim loop tap -> comparator
            vcm   switched-capacitor branches (cap_cmim, tgates)
 bias <- ibias (1 uA)
 ```
@@ -24,7 +24,7 @@ Phase 1 is the high half of clk. The output is valid at the end of phase 1, so t
 
 The end of phase 1 is ordered. The switches that connect OTA outputs to floating plates and the out switch open first, on an advanced phase that is fully off 0.8 to 1.6 ns after the falling clk edge crosses mid-supply. The input-branch switches open 2.6 to 2.9 ns later, and phase 2 starts one non-overlap gap of 7 to 16 ns after them. The ADC must open its own sampling switch after the out switch, so you should place the ADC's sampling edge at least 2 ns after the falling clk edge (the benches use 10 ns). An earlier sampling edge leaves the ADC switch's charge on the plate that samples OTA3.
 
-While rst_n is low the filter runs with every trim code at mid-scale. After rst_n rises and has passed two synchronising flops, run falls and each OTA in turn is reset, then ramped open loop with its virtual ground shorted to vcm, and the comparator reads its output at the end of phase 1. Six decisions per OTA and one settling period per OTA are followed by one full period with all OTAs in reset. Then run rises and done is asserted, 24.25 clock periods after reset release. run, ramp and sel change only in phase 2, and the comparator is strobed only during the search. The filter inverts, with a DC gain of -1 about vcm.
+While rst_n is low the filter runs with every trim code at mid-scale. After rst_n rises and has passed two synchronising flops, run falls and the three OTAs are trimmed in turn, each with one settling period in reset and six decision periods. In a decision period the OTA under trim is held in a resistive closed loop. Its reset switch is open, its virtual ground is tied to vcm through a short switch, and eleven switch units identical to the short run from its output to its virtual ground, so its output sits at vcm plus twelve times its input offset and never near a rail. Its DAC is shifted by half an LSB while it is trimmed, which centres the search's rounding on the null. Nothing in the ladder switches during a decision, because the plate switches, the out switch and the input switches stay open and the direct input plates stay on vcm. The comparator reads the feedback path one unit from the output, at eleven twelfths of the output's distance from vcm, at the end of phase 1, and the logic keeps or clears the trial bit at the next rising edge. After the last decision run rises, the clock generator holds every OTA in reset for one more full period while both phases run, and then done is asserted, 24.25 clock periods after reset release. run and ramp change only in phase 2 and reach the switches through latches in the clock generator. The comparator is powered and strobed only during the search. If rst_n falls during the search, the codes return to mid-scale at once and the filter enters running through the same flush period. The out pin floats during the decision periods, so you should read the output only after done. The filter inverts, with a DC gain of -1 about vcm.
 
 ### Ports
 
