@@ -496,8 +496,8 @@ proc measure::window_edges {name window falling references} {
     lrange $edges [expr {$available + $first}] [expr {$available + $last}]
 }
 
-# Periods from release to done, the output one period after done, the largest swing of the
-# OTA outputs from vcm during the search, the codes found, and for
+# Periods from release to done, the output one period after done, the largest distance of
+# the OTA outputs from vcm where the output is read in the search, the codes found, and for
 # each window the settled offset in mV with its standard error, or the spread of a flat
 # record, as NAME_sigma_mv for NAME_mv. A window's own order and tolerance override those
 # given here. With poles, every window is fitted at those poles instead of free ones.
@@ -531,7 +531,8 @@ proc measure::trim_figures {path windows {order 3} {tolerance 0.05} {poles {}}} 
     }
 
     dict set figures cycles [expr {($t_done - $t_release) / $period}]
-    dict set figures search_swing_mv [swing_mv $times [lrange $columns 23 25] $vcm $t_release $t_done]
+    dict set figures search_swing_mv [swing_mv $times [lrange $columns 23 25] $vcm \
+        [lmap t $falling {if {$t > $t_release && $t < $t_done} {set t} else continue}]]
     dict set figures out_after_done_mv [levels_mv $times $out $vcm [window_edges out_after_done_mv {done 1 1} $falling $references]]
 
     # Codes read at the end of the run
@@ -572,19 +573,16 @@ proc measure::recovery_figures {path window poles} {
         out_after_reset_mv [levels_mv $times $out $vcm [window_edges out_after_reset_mv {reset 1 1} $falling $references]]
 }
 
-# Largest distance of any of the outputs from vcm between two times, in mV
-proc measure::swing_mv {times outputs vcm from to} {
-    if {$to <= $from} { error "the swing window ends before it starts" }
-    set largest -1.0
+# Largest distance of any of the outputs from vcm at the given times, in mV
+proc measure::swing_mv {times outputs vcm at} {
+    if {![llength $at]} { error "no reading time for the swing" }
+    set largest 0.0
     foreach output $outputs {
-        foreach t $times v $output m $vcm {
-            if {$t >= $from && $t <= $to} {
-                set largest [expr {max($largest, abs($v - $m))}]
-            }
+        foreach level [levels_mv $times $output $vcm $at] {
+            set largest [expr {max($largest, abs($level))}]
         }
     }
-    if {$largest < 0} { error "no time point between [format %.6g $from] and [format %.6g $to] s" }
-    expr {1000.0 * $largest}
+    return $largest
 }
 
 proc measure::print {figures} {

@@ -153,13 +153,13 @@ check "standard errors" {[dict get $figures offset_sigma_mv] < 1e-3 && [dict get
 check "periods to done" {abs([dict get $figures cycles] - 22.5) < 1e-3}
 check "output one period after done" {abs([dict get $figures out_after_done_mv] - (-0.8 + [cases::ring_mv 1.25 5.0])) < 1e-3}
 check "codes in bit order" {[dict get $figures code1] == 41 && [dict get $figures code2] == 19 && [dict get $figures code3] == 58}
-check "search swing of y2, not of y3 outside the search" {abs([dict get $figures search_swing_mv] - 123.0) < 1e-6}
+check "search swing of y2 where the output is read, not of y3 outside the search or between readings" {abs([dict get $figures search_swing_mv] - 123.0) < 1e-6}
 cases::trim $path 4.5 -0.8 41 22.5 {41 19 58} 5.0 120 {-150.0 120.0 40.0}
 check "search swing below vcm on y1" {abs([dict get [measure::trim_figures $path $windows] search_swing_mv] - 150.0) < 1e-6}
 cases::trim $path 4.5 -0.8 41 22.5 {41 19 58} 5.0 120 {40.0 -120.0 150.0}
 check "search swing in the other order" {abs([dict get [measure::trim_figures $path $windows] search_swing_mv] - 150.0) < 1e-6}
-check_error "swing refuses an empty window" {measure::swing_mv {0 1 2} {{0.6 0.6 0.6}} {0.6 0.6 0.6} 1.2 1.8} "*no time point*"
-check_error "swing refuses a reversed window" {measure::swing_mv {0 1 2} {{0.6 0.6 0.6}} {0.6 0.6 0.6} 2 1} "*ends before it starts*"
+check "swing between time points" {abs([measure::swing_mv {0 1 2} {{0.6 0.62 0.6} {0.6 0.59 0.6}} {0.6 0.6 0.6} {0.5 1.5}] - 10.0) < 1e-9}
+check_error "swing refuses an empty list of readings" {measure::swing_mv {0 1 2} {{0.6 0.6 0.6}} {0.6 0.6 0.6} {}} "*no reading time*"
 cases::trim $path -0.8 4.5 41 22.5 {41 19 58}
 set figures [measure::trim_figures $path $windows]
 check "offsets in the other order" {abs([dict get $figures offset_before_mv] + 0.8) < 1e-3 && abs([dict get $figures offset_mv] - 4.5) < 1e-3}

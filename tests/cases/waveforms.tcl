@@ -82,12 +82,17 @@ proc cases::ring_mv {s amplitude} {
 # Trim run: out - vcm rings from t = 0 towards before_mv until release, holds 40 mV while
 # the trim runs, and rings towards after_mv once done; the codes are held throughout. The
 # OTA outputs y1 to y3 sit at vcm plus swings_mv during the search, and y3 at vcm + 300 mV
-# before release and after done.
+# before release and after done and 500 mV below vcm for an instant in every phase 1 of
+# the search, between the readings.
 proc cases::trim {path before_mv after_mv release_periods done_periods codes {ring_mv 5.0} {periods 120} {swings_mv {-87.0 123.0 40.0}}} {
     variable period
     set release [expr {($release_periods + 0.25) * $period}]
     set done [expr {$release + $done_periods * $period}]
-    lassign [clock_times $periods 1.2 [list $release $done]] times clk
+    set steps [list $release $done]
+    for {set k 0} {$k < $periods} {incr k} {
+        lappend steps [expr {($k + 0.75) * $period - 1e-9}] [expr {($k + 0.75) * $period + 2e-9}]
+    }
+    lassign [clock_times $periods 1.2 $steps] times clk
     set out {}
     foreach t $times {
         if {$t < $release} {
@@ -108,7 +113,9 @@ proc cases::trim {path before_mv after_mv release_periods done_periods codes {ri
     }
     foreach swing $swings_mv index {1 2 3} {
         lappend columns [lmap t $times {
-            if {$t >= $release && $t <= $done} {
+            if {$t >= $release && $t <= $done && $index == 3 && abs(fmod($t, $period) - 0.75 * $period) < 1e-9} {
+                expr {0.1}
+            } elseif {$t >= $release && $t <= $done} {
                 expr {0.6 + 1e-3 * $swing}
             } elseif {$index == 3} {
                 expr {0.9}
