@@ -78,6 +78,29 @@ inn and inp now couple by 67 fF and vb carries 295 fF, 271 fF of it to vss. The 
 | slow_cold | 91.9 | 2.47 | 93.7 |
 | fast_hot | 88.7 | 2.28 | 91.4 |
 
+**Fewer fingers in the output stage.** Every drawn gate finger extracts as a device of its own, and every device costs simulation time in each bench that runs the filter, which simulates the core three times. M6 is now drawn as three fingers of 8 um instead of six of 4 um, so the core extracts to 83 MOS devices instead of 86 (the schematic has 55, and LVS still matches 56 devices with the Miller capacitor). The tail and the second-stage sink keep one finger per unit, for the reason given in the next entry. Row 7 grows by 4 um. The figures below come from `signoff run signoff/spodix_ota.toml -j 1` on commit 221d59f and on commit 8b786a6, which both end in SIGNOFF PASS with the lvs_finger fault caught, and the phase margins are core_phase_margin on the extracted cells:
+
+| Figure | Six fingers, commit 221d59f | Three fingers, commit 8b786a6 |
+|---|---|---|
+| MOS devices in the extracted core | 86 | 83 |
+| Cell | 387.3 x 139.4 um (53,970 um2) | 387.3 x 143.4 um (55,519 um2) |
+| Wiring capacitance | 3,302 fF | 3,314 fF |
+| Phase margin, typical | 90.30 deg at 2.29 MHz | 90.20 deg at 2.30 MHz |
+| Phase margin, slow_cold | 91.85 deg at 2.47 MHz | 91.76 deg at 2.47 MHz |
+| Phase margin, fast_hot | 88.74 deg at 2.28 MHz | 88.63 deg at 2.28 MHz |
+
+The 1 kHz tone at typical gives -3.091 dB, 32.75 uA and an output offset of -0.36 mV with the new core, and -3.091 dB, 32.75 uA and -0.35 mV with the core of commit 221d59f (`signoff sim signoff/spodix.toml tone_1k --corner typical` on copies of commit ae5e88c, with the OTA, gates and bias cell extracted and the clock generator, comparator and kit cells from their schematics). The top netlist of that commit drives the comparator's en and vb inputs, which its comparator schematic lacks, so both copies took the comparator schematic of commit 31484bb.
+
+**One finger each moved the bias currents.** The first attempt drew M6, M7T, M7B, MTT and MTB as one finger each at their full width. That core extracted to 69 devices, passed DRC and LVS and gave 91.1, 91.8 and 89.6 deg, but its crossover rose to 2.67 MHz at typical and 3.10 MHz at slow_cold, and the cell grew to 387.3 x 194.2 um (`signoff run signoff/spodix_ota.toml -j 1`, working tree after commit 221d59f). The kit's lv MOS models tie the current per um to the finger width, and they are fitted for fingers of 0.15 to 10 um only. The tail and the sink are copies of the bias cell's self-cascode unit (8/1 um over 2/2 um), whose bottom device sets most of the current. At tt and Vgs = 0.3 V, a 2/2 um finger carries 0.78 uA per um and a 12/2 um finger 1.30 uA per um. Against the unit diode at 1 uA, the merged devices gave:
+
+| Corner | Tail, units (uA) | Tail, one finger (uA) | Sink, units (uA) | Sink, one finger (uA) |
+|---|---|---|---|---|
+| typical | 2.01 | 2.42 | 6.17 | 11.08 |
+| slow_cold | 1.98 | 2.58 | 6.09 | 13.09 |
+| fast_hot | 2.04 | 2.32 | 6.25 | 9.87 |
+
+Merging only the top devices still raised both currents by 3 to 7%. A single 24 um finger of M6 at 0.5 um length carries a fifth of the current of six 4 um fingers at Vsg = 0.4 V and typical, and with the larger sink current stage1 fell by 0.1 V. In unity gain on the extracted bias cell, the one-finger core drew 14.7, 16.6 and 13.6 uA against 9.15, 8.83 and 9.48 uA for the core of commit 221d59f (typical, slow_cold, fast_hot). These operating points and mirror decks were hand-written and are kept in the run folder only. The tail and sink therefore keep one finger per unit, so that their ratios to the bias cell hold, and only M6, which no mirror sets, is merged, into the fewest fingers within the fitted range. The core of commit 8b786a6 draws the same current as before within 0.01 uA, and its stage1 and offset move by 2.2 mV and 0.03 mV at most. Fewer devices in the tail and sink would need a wider unit in the bias cell and in both mirrors, which changes their sizes.
+
 **The kit's device generators broke the KLayout deck.** The first drawn core had 260 markers in eight rules. The gate contact sat too close to the drain and source contacts of the 0.13 um devices (M1.b, M2.b, V1.b), the guard ring was within 0.3 um of the gate once the top gate contact was left out (pSD.i, pSD.j, M1.e), the Metal1 of the 0.15 and 0.3 um wide strips was under the area rule (M1.d), and the wells of neighbouring PMOS devices were 0.08 um apart (NW.b). The script now passes gate_to_polycont = 0.36 um and a guard distance of 0.4 um (0.7 um for devices under 0.5 um wide) to the generator, widens the Metal1 of narrow strips and leaves 1.8 um between PMOS devices, and the deck finds nothing.
 
 **plot pnm drew an empty picture.** Under `magic -dnull` no display styles are loaded, so `plot pnm` wrote a white image. layout/picture.tcl therefore flattens the cell and paints its layers itself before the PNG is written with tcllib's png package.
