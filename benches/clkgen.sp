@@ -1,7 +1,8 @@
-Spodix clock generator edges
+Spodix clock generator edges and search controls
 
 .param period=26.4620u
-.param t_step={1.75*period}
+.param t_run={1.75*period} t_ramp={2.75*period} t_ramp_end={3.75*period}
+.param t_settle={2*period+50n} t_decide={3*period+50n} t_end={4*period+200n}
 
 * Supplies, clock through the bench source impedance
 vvdd vdd 0 {vdd}
@@ -10,10 +11,10 @@ vclk clk_src 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 rclk clk_src clk 100
 
 * Control inputs from kit inverters, as the trim logic drives them
-* run falls and ramp1 rises in the middle of a phase 1, which the clock
-* generator must hold off until phase 2.
-vrun run_n 0 pwl(0 0 {t_step} 0 {t_step+1n} {vdd})
-vramp ramp1_n 0 pwl(0 {vdd} {t_step} {vdd} {t_step+1n} 0)
+* run falls, and one period later ramp1 rises and falls, each in the middle of a
+* phase 1, where the clock generator must hold them off until the next phase 2.
+vrun run_n 0 pwl(0 0 {t_run} 0 {t_run+1n} {vdd})
+vramp ramp1_n 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp+1n} 0 {t_ramp_end} 0 {t_ramp_end+1n} {vdd})
 xrun run run_n vdd 0 sg13g2_inv_2
 xramp1 ramp1 ramp1_n vdd 0 sg13g2_inv_2
 xramp2 ramp2 vdd vdd 0 sg13g2_inv_2
@@ -22,30 +23,50 @@ xramp3 ramp3 vdd vdd 0 sg13g2_inv_2
 xdut vdd 0 clk run ramp1 ramp2 ramp3 pa pab p1 p1b p2 p2b r1 r1b r2 r2b r3 r3b
 + s1 s1b s2 s2b s3 s3b strobe clkgen
 
-* Switch loads as in the filter
-xpa1 vcm vcm pa pab vdd 0 tgate
-xpa2 vcm vcm pa pab vdd 0 tgate
-xpa3 vcm vcm pa pab vdd 0 tgate
-xpa4 vcm vcm pa pab vdd 0 tgate
-xpa5 vcm vcm pa pab vdd 0 tgate
+* Plate and out switches
+xpa1 vcm vcm pa pab vdd 0 tgate_small
+xpa2 vcm vcm pa pab vdd 0 tgate_small
+xpa3 vcm vcm pa pab vdd 0 tgate_small
+xpa4 vcm vcm pa pab vdd 0 tgate_small
+xpa5 vcm vcm pa pab vdd 0 tgate_small
 xpa6 vcm vcm pa pab vdd 0 tgate
+
+* Input and vcm switches
 xp11 vcm vcm p1 p1b vdd 0 tgate
 xp12 vcm vcm p1 p1b vdd 0 tgate
 xp13 vcm vcm p1 p1b vdd 0 tgate
 xp14 vcm vcm p1 p1b vdd 0 tgate
 xp21 vcm vcm p2 p2b vdd 0 tgate
 xp22 vcm vcm p2 p2b vdd 0 tgate
-xr1 vcm vcm r1 r1b vdd 0 tgate
-xr2 vcm vcm r2 r2b vdd 0 tgate
-xr3 vcm vcm r3 r3b vdd 0 tgate
-xs1 vcm vcm s1 s1b vdd 0 tgate
-xs2 vcm vcm s2 s2b vdd 0 tgate
-xs3 vcm vcm s3 s3b vdd 0 tgate
+
+* Reset switches
+xr1 vcm vcm r1 r1b vdd 0 tgate_small
+xr2 vcm vcm r2 r2b vdd 0 tgate_small
+xr3 vcm vcm r3 r3b vdd 0 tgate_small
+
+* Short switch, the ends of the trim-feedback path and the half-LSB steering
+* One steering gate and the inverter input sit on each line, since either line
+* can drive the DAC's half-LSB input.
+.subckt short_load vdd vss vcm s sb
+xshort vcm vcm s sb vdd vss tgate_small
+xfeed_in vcm vcm s sb vdd vss tgate_small
+xfeed_out vcm vcm s sb vdd vss tgate_small
+xsteer vss s vss vss sg13_lv_nmos w=0.5u l=0.5u
+xsteerb vss sb vss vss sg13_lv_nmos w=0.5u l=0.5u
+xinvn half_n s vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvp half_n s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinvbn halfb_n sb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvbp halfb_n sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+.ends short_load
+xs1 vdd 0 vcm s1 s1b short_load
+xs2 vdd 0 vcm s2 s2b short_load
+xs3 vdd 0 vcm s3 s3b short_load
+
 xcmp vdd 0 vcm vcm strobe cmp comparator
 
 * Fine steps, because the edges are timed to a few ps
 .option reltol=1e-5
-.tran 0.1n {2.8*period} 0 20n
+.tran 0.1n {t_end} 0 20n
 
 * End of phase 1: plate switches off, then input switches, then phase 2
 .meas tran pa_off when v(pa)={0.1*vdd} fall=1
@@ -98,15 +119,67 @@ xcmp vdd 0 vcm vcm strobe cmp comparator
 .meas tran r1b_rise when v(r1b)={vdd/2} rise=2
 .meas tran skew_ps param='(r1b_rise - r1_fall)*1e12'
 
-* Retiming: OTA2 goes idle after run falls, but its reset must follow at the next phase 2
-.meas tran clk_fall when v(clk)={vdd/2} fall=2
-.meas tran r2_idle when v(r2)={vdd/2} rise=1 td={t_step}
-.meas tran control_delay_ns param='(r2_idle - clk_fall)*1e9'
+* Short and reset lines at the start and end of the decision period
+.meas tran s1_on when v(s1)={vdd/2} rise=1 td={t_ramp}
+.meas tran s1b_on when v(s1b)={vdd/2} fall=1 td={t_ramp}
+.meas tran skew_ps param='(s1b_on - s1_on)*1e12'
+.meas tran s1_idle when v(s1)={vdd/2} fall=1 td={t_ramp_end}
+.meas tran s1b_idle when v(s1b)={vdd/2} rise=1 td={t_ramp_end}
+.meas tran skew_ps param='(s1b_idle - s1_idle)*1e12'
+.meas tran r1_open when v(r1)={vdd/2} fall=1 td={t_ramp}
+.meas tran r1b_open when v(r1b)={vdd/2} rise=1 td={t_ramp}
+.meas tran skew_ps param='(r1b_open - r1_open)*1e12'
+.meas tran r1_close when v(r1)={vdd/2} rise=1 td={t_ramp_end}
+.meas tran r1b_close when v(r1b)={vdd/2} fall=1 td={t_ramp_end}
+.meas tran skew_ps param='(r1b_close - r1_close)*1e12'
 
-* Clock input to the advanced edge, and the strobe held high while running
+* Retiming: ramp1 moves in phase 1, the short follows only after the next falling clk edge
+.meas tran clk_fall_ramp when v(clk)={vdd/2} fall=1 td={t_ramp}
+.meas tran control_delay_ns param='(s1_on - clk_fall_ramp)*1e9'
+.meas tran clk_fall_ramp_end when v(clk)={vdd/2} fall=1 td={t_ramp_end}
+.meas tran control_delay_ns param='(s1_idle - clk_fall_ramp_end)*1e9'
+
+* Held lines, as a share of vdd away from the rail that they hold
+* While run is low, p1 stays off and p2 on. In the settling period every reset
+* stays closed. Through the decision period the plate phase and the reset of
+* OTA1 stay off, its short on, and the other resets on.
+.meas tran p1_high max v(p1) from={t_settle} to={t_end}
+.meas tran hold_pct param='100*p1_high/vdd'
+.meas tran p1b_low min v(p1b) from={t_settle} to={t_end}
+.meas tran hold_pct param='100*(vdd - p1b_low)/vdd'
+.meas tran p2_low min v(p2) from={t_settle} to={t_end}
+.meas tran hold_pct param='100*(vdd - p2_low)/vdd'
+.meas tran p2b_high max v(p2b) from={t_settle} to={t_end}
+.meas tran hold_pct param='100*p2b_high/vdd'
+.meas tran r1_settle min v(r1) from={t_settle} to={3*period}
+.meas tran hold_pct param='100*(vdd - r1_settle)/vdd'
+.meas tran r1b_settle max v(r1b) from={t_settle} to={3*period}
+.meas tran hold_pct param='100*r1b_settle/vdd'
+.meas tran pa_high max v(pa) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*pa_high/vdd'
+.meas tran pab_low min v(pab) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*(vdd - pab_low)/vdd'
+.meas tran r1_high max v(r1) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*r1_high/vdd'
+.meas tran r1b_low min v(r1b) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*(vdd - r1b_low)/vdd'
+.meas tran s1_low min v(s1) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*(vdd - s1_low)/vdd'
+.meas tran s1b_high max v(s1b) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*s1b_high/vdd'
+.meas tran r2_low min v(r2) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*(vdd - r2_low)/vdd'
+.meas tran r2b_high max v(r2b) from={t_decide} to={4*period}
+.meas tran hold_pct param='100*r2b_high/vdd'
+
+* Strobe held high while running, low through phase 1 of the search
+.meas tran strobe_running min v(strobe) from={0.5*period} to={t_run}
+.meas tran hold_pct param='100*(vdd - strobe_running)/vdd'
+.meas tran strobe_search max v(strobe) from={3.5*period+50n} to={4*period-50n}
+.meas tran hold_pct param='100*strobe_search/vdd'
+
+* Clock input to the advanced edge
 .meas tran clk_fall1 when v(clk)={vdd/2} fall=1
 .meas tran pa_delay_ns param='(pa_fall - clk_fall1)*1e9'
-.meas tran strobe_running min v(strobe) from={0.5*period} to={t_step}
-.meas tran strobe_search max v(strobe) from={2.55*period} to={2.8*period}
 
 .end
