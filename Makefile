@@ -10,7 +10,7 @@ DRAWN := ota tgate tgate_small bias
 LAYOUT := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout picture caps tone test unit signoff speed crossings clean
+.PHONY: all netlists rtl layout picture caps tone test unit signoff speed clkgen-cpu crossings clean
 
 all: netlists rtl layout
 
@@ -51,6 +51,16 @@ tone: all
 # CPU seconds a clock period on the 20-period slice, against commit 18d141a or REFERENCE
 speed: all
 	tclsh scripts/speed.tcl $(REFERENCE)
+
+# CPU time of the clock generator against the one of commit 85cae74 (or CLKGEN_REFERENCE)
+CLKGEN_REFERENCE ?= 85cae74
+
+clkgen-cpu: all
+	@mkdir -p build/reference $(HOME)/.xschem
+	git show $(CLKGEN_REFERENCE):cells/clkgen.sch > build/reference/clkgen.sch
+	git show $(CLKGEN_REFERENCE):cells/clkgen.sym > build/reference/clkgen.sym
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/reference -N clkgen.spice --tcl 'set undo_type memory' build/reference/clkgen.sch
+	tclsh scripts/clkgen_cpu.tcl build/reference/clkgen.spice build/reference/clkgen_reference.spice
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_high,ff_slow_passives,ss_fast_passives
