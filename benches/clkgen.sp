@@ -124,8 +124,9 @@ xdut vdd 0 clk run ramp1 ramp2 ramp3 pa pab p1 p1b p2 p2b r1 r1b r2 r2b r3 r3b
 .meas tran strobe_search max v(strobe) from={3.5*period+50n} to={4*period-50n}
 .meas tran hold_pct param='100*strobe_search/vdd'
 
-* Clock input to the advanced edge
+* Clock input to the advanced edge, at mid-supply and fully off
 .meas tran clk_fall1 when v(clk)={vdd/2} fall=1
 .meas tran pa_delay_ns param='(pa_fall - clk_fall1)*1e9'
+.meas tran pa_off_ns param='(max(pa_off, pab_off) - clk_fall1)*1e9'
 
 .end
