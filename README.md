@@ -22,7 +22,7 @@ bias <- ibias (1 uA)
 
 Phase 1 is the high half of clk. The output is valid at the end of phase 1, so the ADC samples at the falling edge of clk, and its sampling capacitor may be connected for the whole time clk is high. In phase 2 (clk low) every OTA is reset, and the out pin is disconnected from OTA3 and left open, so an ADC capacitor that is discharged in phase 2 never disturbs the reset.
 
-The end of phase 1 is ordered. The switches that connect OTA outputs to floating plates and the out switch open first, on an advanced phase that is fully off 0.8 to 1.6 ns after the falling clk edge crosses mid-supply. The input-branch switches open 2.6 to 2.9 ns later, and phase 2 starts one non-overlap gap of 7 to 16 ns after them. The ADC must open its own sampling switch after the out switch, so you should place the ADC's sampling edge at least 2 ns after the falling clk edge (the benches use 10 ns). An earlier sampling edge leaves the ADC switch's charge on the plate that samples OTA3.
+The end of phase 1 is ordered. The switches that connect OTA outputs to floating plates and the out switch open first, on an advanced phase that is fully off 0.6 to 1.3 ns after the falling clk edge crosses mid-supply. The input-branch switches open 2.1 to 3.0 ns later, and phase 2 starts one non-overlap gap of 8 to 11 ns after them. The ADC must open its own sampling switch after the out switch, so you should place the ADC's sampling edge at least 2 ns after the falling clk edge (the benches use 10 ns). An earlier sampling edge leaves the ADC switch's charge on the plate that samples OTA3.
 
 While rst_n is low the filter runs with every trim code at mid-scale. After rst_n rises and has passed two synchronising flops, run falls and each OTA in turn is reset, then ramped open loop with its virtual ground shorted to vcm, and the comparator reads its output at the end of phase 1. Six decisions per OTA and one settling period per OTA are followed by one full period with all OTAs in reset. Then run rises and done is asserted, 24.25 clock periods after reset release. run, ramp and sel change only in phase 2, and the comparator is strobed only during the search. The filter inverts, with a DC gain of -1 about vcm.
 
@@ -66,7 +66,7 @@ make tone    # build, then the 1 kHz tone at the typical corner; prints gain_db
 make test    # build, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` alone builds the xschem netlists, the Icarus image and the drawn layouts (build/layout/). `make picture` redraws doc/ota_layout.png from the OTA layout. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. `make speed` times a 20-period slice of the 1 kHz tone at typical, with its start-up trim, against commit 18d141a (or REFERENCE=commit) and prints both CPU times a period; its bench lives in benches/speed.toml, outside the sign-off configuration. CI runs .ci/run, which installs make, tcl, rsync and patch if they are missing and then calls `make test`.
+`make` alone builds the xschem netlists, the Icarus image and the drawn layouts (build/layout/). `make picture` redraws doc/ota_layout.png from the OTA layout. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. `make speed` times a 20-period slice of the 1 kHz tone at typical, with its start-up trim, against commit 18d141a (or REFERENCE=commit) and prints both CPU times a period; its bench lives in benches/speed.toml, outside the sign-off configuration. `make clkgen-cpu` times a 10-period deck of the clock generator with its loads beside the generator of commit 85cae74 (or CLKGEN_REFERENCE=commit), both at once in three rounds, and prints the least CPU time of each and their ratio. CI runs .ci/run, which installs make, tcl, rsync and patch if they are missing and then calls `make test`.
 
 ## Layout of the repository
 

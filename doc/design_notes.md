@@ -107,6 +107,47 @@ The same tone at fast_hot on commit f497046 (`--corner fast_hot`, all four cells
 
 **Comparator strobed every period.** The comparator decided at every falling edge while the filter ran and kicked vcm by about 25 mV. The strobe is now held high while run is high, so the latch keeps one static decision with its input parked on vss, and it strobes only in the search.
 
+### Clock generator for the closed-loop search
+
+In the closed-loop search the OTA under trim keeps its reset switch open and its short switch and trim-feedback path closed in both phases, so nothing in the ladder switches during a decision. The generator therefore drives the search controls as static levels that move only in phase 2, and it was redrawn with as few devices as that job allows, because every device is evaluated at every Newton iteration of every bench. It has 123 MOS devices and 18 wire estimates, against 138 and 6 in the generator of commit 85cae74.
+
+clk drives the gates directly, without an input inverter. A first delay stage delays only the falling edge of clk by the advance (advanced), and a second stage delays advanced on both edges by a gap (delayed). As before, each stage switches a long device with a static gate through a minimum-length device at the rail. pa is a NAND of clk, delayed and the three sb lines, p1 a NAND of advanced, delayed and run_l, and the internal phase 2 a NOR of clk and delayed. Each phase pair comes from one node through a small inverter and an always-on pass gate, each followed by an equal output stage. For p2 the output stages are a NAND with run_l and a NOR with run_lb, so the latches still take the internal phase 2 from before that forcing. run and the three ramps pass through latches that are transparent in the internal phase 2 only. The outputs then follow this table, where run_l and rampk_l are the latched inputs.
+
+| Output | While the filter runs (run_l high) | During the search (run_l low) |
+|---|---|---|
+| pa, pab | advanced phase 1 | as while running, but off while any rampk_l is high |
+| p1, p1b | phase 1 | off |
+| p2, p2b | phase 2 | on |
+| rk, rkb | phase 2 | on, but off while rampk_l is high |
+| sk, skb | off | on while rampk_l is high |
+| strobe | high | low in phase 1, so the comparator evaluates from the end of phase 1 |
+
+Each ramp latch writes a node that feeds a matched driver like the phases, so sk and skb move together (R24), and a weak long-channel pass gate from sk holds the node. The delay from the falling clk edge to sk takes the place of the retiming of sel (R23). The reset lines are p2 and p2b passed through a pass gate that sk opens, with a pull-down on rk and a pull-up on rkb. rk therefore follows p2 while the filter runs and in the settling and flush periods, and is off while sk is on. In every NAND and NOR whose output can be held, the held input sits next to the output, so the switching inputs below it share no charge with a held line. At the end of a decision, p2 dips by about 5% of vdd while it charges rk back through the reopened pass gate. The operating point comes up in phase 2 with the latches transparent, so they hold what the logic gives at power-up (run high, ramps low).
+
+The clkgen bench drops run in the middle of a phase 1, and one period later raises ramp1 for one period, again in the middle of a phase 1. Besides the gaps, the advance and the skews, it prints the delay from the falling clk edge to each edge of s1 (control_delay_ns) and, as hold_pct, how far each held line strays from its rail (p1 off and p2 on while run is low, every reset on in the settling period, pa and r1 off and s1 on through the decision, the strobe). The project's row clock_hold bounds that figure to 10% of vdd. The loads are those of the closed-loop ladder: five small gates and one full gate on pa, four full gates on p1, two on p2, one small gate on each reset line, and three small gates, one steering gate of 0.5/0.5 um and one inverter input on each short line. `signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot` on commit 1dd6bbf (schematic generator and comparator, extracted gates) gives:
+
+| Figure | typical | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| Gap after phase 1 (ns) | 9.41 | 10.84 | 8.96 | 5 to 20 |
+| Gap after phase 2 (ns) | 8.99 | 8.20 | 9.78 | 5 to 20 |
+| Advance (ns) | 2.32 | 3.00 | 2.10 | 1 or more |
+| Skew of the 12 measured edges (ps) | -18.5 to 23.4 | -43.0 to 40.1 | -24.0 to 23.7 | -100 to 100 |
+| Falling clk edge to s1 on and off (ns) | 13.13, 13.09 | 15.94, 15.89 | 12.04, 12.01 | 0 to 40 |
+| Worst held line (% of vdd from its rail) | 4.81 | 4.36 | 5.06 | -10 to 10 |
+| pa fully off after the falling clk edge (ns) | 0.83 | 1.28 | 0.59 | none |
+
+The same bench with the generator of commit 85cae74 shows why the generator had to change: s1 lags s1b by 151 to 443 ps, s1 follows ramp1 only in the next phase 1 (13.25 us later), and p1, pa and r1 are not held (a hand copy of the bench at the three corners, not kept). At the crossings (`signoff sim benches/crossings.toml clkgen` on commit 48968da at ff_hot_low, ss_cold_high, ff_slow_passives and ss_fast_passives) the gaps are 6.65 to 11.77 ns, the advance 1.81 to 3.02 ns, the skews -54.7 to 40.3 ps, the control delays 10.6 to 15.9 ns and the worst held line 5.16%, all inside the rows. The 1 kHz tone at typical, with the filter held running in reset, gives -3.0563 dB, 32.709 uA and an output offset of 0.339 mV (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit 052605a), against -3.0969 dB and 32.709 uA with the earlier generator (see Simulation, Tone benches hold the trim in reset). The trim bench was not run, because the ladder does not yet have the closed-loop search.
+
+`make clkgen-cpu` compares the CPU time of the two generators. It netlists the clock generator of commit 85cae74 (or CLKGEN_REFERENCE) as clkgen_reference and runs a 10-period deck of each generator with the bench's loads at typical, both at once so that they share the machine's load, in three rounds, and prints the least analysis time of each. On commit 48968da, with other runs loading the machine, the new generator took 11.60 s and 10,070 transient iterations against 13.22 s and 10,882 iterations (ratio 0.877). The loads (146 MOS devices of gates, comparator and inverters) are the same in both decks, so the generator's own saving is larger than this ratio.
+
+**Short lines skewed by a pass gate on the load.** The first short driver took s from a small inverter and sb from an always-on pass gate, both straight on the lines, which saves two devices per OTA. A pass gate conducts poorly near mid-supply at slow_cold, so sb lagged s by up to 193 ps there, against 64 ps at typical (hand copies of the bench, not kept). Each branch now ends in an output inverter, as the phase drivers do.
+
+**Slow latch node skewed the short pair.** With the ramp latch's input gate at the run latch's 0.3/0.3 um, the latch node rose in 0.8 ns at slow_cold, because it also carries the driver's inputs and the keeper. The pass-gate branch follows the node's slope and the inverter branch does not, so sb lagged s by 141 ps. An input gate of 0.6/1.2 um brought the pair within 32 ps.
+
+**Latch clocks skewed p2.** With all four latches clocked from the internal phase 2 and the small inverter's output, p2b led p2 by 109 ps at slow_cold, because the latch gates loaded one branch of the p2 driver more than the other. The latches' NMOS gates now hang on the pass-gate branch and their PMOS gates on the small inverter, and that driver's small inverter and pass gate are twice as wide as for pa, which brought the p2 skews at slow_cold to -15 and -20 ps.
+
+**Delay nodes still kick past the rails.** When a delay stage's switch turns on at the rail, its long device's channel charge changes at once in the simulator's quasi-static model, and part of it is taken from the output node. In the bench the advance node reaches -0.52 V at slow_cold and the gap node 2.10 V at fast_hot on a 1.32 V supply, against -0.67 V and 2.02 V in the generator of commit 85cae74 (node probes of hand copies of the bench at the three corners, not kept). In a real channel that charge spreads with the channel's own RC delay, so the kick is most likely an artefact of the model, but the solver still sees it. Splitting the long NMOS into two series halves pushed their middle node to 10.5 V, so each stage keeps one long device. You should look here first if a transient stops within about 15 ns of a clk edge.
+
 ## Comparator
 
 **SR latch stuck with a NAND latch.** The StrongARM outputs precharge high, and a NAND SR latch fed from them held its last state in both phases. The latch is now a NOR pair driven through buffers, so it follows each decision.
