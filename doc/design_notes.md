@@ -138,7 +138,7 @@ The clkgen bench drops run in the middle of a phase 1, and one period later rais
 
 The same bench with the generator of commit 85cae74 shows why the generator had to change: s1 lags s1b by 151 to 443 ps, s1 follows ramp1 only in the next phase 1 (13.25 us later), and p1, pa and r1 are not held (a hand copy of the bench at the three corners, not kept). At the crossings (`signoff sim benches/crossings.toml clkgen` on commit 48968da at ff_hot_low, ss_cold_high, ff_slow_passives and ss_fast_passives) the gaps are 6.65 to 11.77 ns, the advance 1.81 to 3.02 ns, the skews -54.7 to 40.3 ps, the control delays 10.6 to 15.9 ns and the worst held line 5.16%, all inside the rows. The 1 kHz tone at typical, with the filter held running in reset, gives -3.0563 dB, 32.709 uA and an output offset of 0.339 mV (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit 052605a), against -3.0969 dB and 32.709 uA with the earlier generator (see Simulation, Tone benches hold the trim in reset). The trim bench was not run, because the ladder does not yet have the closed-loop search.
 
-`make clkgen-cpu` compares the CPU time of the two generators. It netlists the clock generator of commit 85cae74 (or CLKGEN_REFERENCE) as clkgen_reference and runs a 10-period deck of each generator with the bench's loads at typical, both at once so that they share the machine's load, in three rounds, and prints the least analysis time of each. On commit 48968da, with other runs loading the machine, the new generator took 11.60 s and 10,070 transient iterations against 13.22 s and 10,882 iterations (ratio 0.877). The loads (146 MOS devices of gates, comparator and inverters) are the same in both decks, so the generator's own saving is larger than this ratio.
+`make clkgen-cpu` compares the CPU time of the two generators. It netlists the clock generator of commit 85cae74 (or CLKGEN_REFERENCE) as clkgen_reference and runs a 10-period deck of each generator with the bench's loads at typical, both at once so that they share the machine's load, in three rounds, and prints the least analysis time of each. On commit 17abc64, with other runs loading the machine, the new generator took 12.10 s and 10,070 transient iterations against 13.56 s and 10,882 iterations (ratio 0.893), and a run on commit 48968da gave 11.60 s against 13.22 s (0.877). Single rounds spread by up to 13%, while the iteration counts repeat exactly. The loads (146 MOS devices of gates, comparator and inverters) are the same in both decks, so the generator's own saving is larger than the ratio. Counting device evaluations as devices times iterations, the whole deck falls to 0.88 of the earlier one.
 
 **Short lines skewed by a pass gate on the load.** The first short driver took s from a small inverter and sb from an always-on pass gate, both straight on the lines, which saves two devices per OTA. A pass gate conducts poorly near mid-supply at slow_cold, so sb lagged s by up to 193 ps there, against 64 ps at typical (hand copies of the bench, not kept). Each branch now ends in an output inverter, as the phase drivers do.
 
