@@ -508,6 +508,7 @@ C {lab_pin.sym} 1200 4620 0 1 {name=l167 lab=run_lb}
 N 700 4620 700 4500 {}
 C {lab_pin.sym} 700 4500 0 1 {name=l168 lab=run_l}
 T {Reset and short drivers: s and sb from one node as the phases; r and rb follow p2 and p2b unless s is on} -100 5350 0 0 0.4 0.4 {}
+T {The columns of OTA 2 and OTA 3 repeat OTA 1 and its sizes} -100 5400 0 0 0.25 0.25 {}
 T {OTA 1} 1400 4400 0 0 0.3 0.3 {}
 C {ipin.sym} 1400 4500 0 0 {name=p10 lab=ramp1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4560 0 0 {name=ML1TN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
