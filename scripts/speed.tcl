@@ -30,13 +30,39 @@ proc speed::cpu_seconds {path} {
     return $seconds
 }
 
+# Analysis time that ngspice's rusage prints, in seconds
+proc speed::analysis_seconds {path} {
+    variable number
+    set lines [regexp -all -inline -line {^.*Total analysis time.*$} [read_text $path "ngspice log"]]
+    if {[llength $lines] != 1} { error "$path holds [llength $lines] lines of total analysis time, not one" }
+    set line [string trim [lindex $lines 0]]
+    if {![regexp {^Total analysis time \(seconds\) = (\S+)$} $line -> seconds] || ![regexp $number $seconds] || $seconds <= 0} {
+        error "$path: no positive number of seconds in '$line'"
+    }
+    return $seconds
+}
+
 # Clock periods of a deck, from its tstop={N*period}
-proc speed::deck_periods {deck} {
+proc speed::slice_periods {deck} {
     set text [read_text $deck deck]
     if {![regexp {\mtstop\s*=\s*\{\s*([0-9]+)\s*\*\s*period\s*\}} $text -> periods] || $periods < 1} {
         error "$deck sets no tstop={N*period}"
     }
     return $periods
+}
+
+# The single run.log below a sign-off run folder
+proc speed::run_log {folder} {
+    if {![file isdirectory $folder]} { error "no run folder $folder" }
+    set found {}
+    set pending [list $folder]
+    while {[llength $pending]} {
+        set pending [lassign $pending directory]
+        lappend found {*}[glob -nocomplain -types f -directory $directory run.log]
+        lappend pending {*}[glob -nocomplain -types d -directory $directory *]
+    }
+    if {[llength $found] != 1} { error "$folder holds [llength $found] run.log files, not one" }
+    lindex $found 0
 }
 
 proc speed::run {args} {
@@ -66,7 +92,7 @@ proc speed::main {arguments} {
 
     # Both trees, each with its own trim bench
     set trees [list $root [prepare_reference $root $hash]]
-    set periods [lmap tree $trees {deck_periods [file join $tree benches trim.sp]}]
+    set periods [lmap tree $trees {slice_periods [file join $tree benches trim.sp]}]
 
     # Start both runs together, so that both see the same load
     set pids {}
