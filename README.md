@@ -76,7 +76,7 @@ make test    # build, unit tests, then signoff run on every configuration in sig
 | layout/ | Magic Tcl scripts of the drawn cells (ota, tgate, tgate_small, bias), their shared procedures and the picture script |
 | netlist/ | SPICE levels above the leaves: ladder, capacitor set (generated), top, trim logic wrapper |
 | rtl/ | trim sequencer and its d_cosim wrapper |
-| scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl) and the sampled-output measurements (measure.tcl) |
+| scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl), the sampled-output measurements (measure.tcl) and the comparator's threshold measurement (comparator.tcl) |
 | benches/ | ngspice decks and their Tcl post-processing |
 | signoff/ | sign-off configurations (the filter, and the drawn OTA core), the locked limits and the pending list |
 | tests/ | unit tests of the measurements and the ladder derivation, test inputs and planted faults |

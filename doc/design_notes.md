@@ -1,6 +1,6 @@
 # Spodix design notes
 
-Each entry is a failure met while building the transistor filter, with its cause and the fix that was made. Figures name the run that gave them and come from the schematic unless they say otherwise. The figures of the OTA, switch, clock and comparator sections come from block benches of each cell alone, run while the cells were sized. Those decks did not follow the sign-off conventions and are not kept, so those figures cannot be rerun from the project yet.
+Each entry is a failure met while building the transistor filter, with its cause and the fix that was made. Figures name the run that gave them and come from the schematic unless they say otherwise. The figures of the OTA, switch and clock sections, and of the first comparator, come from block benches of each cell alone, run while the cells were sized. Those decks did not follow the sign-off conventions and are not kept, so those figures cannot be rerun from the project yet.
 
 ## OTA
 
@@ -108,6 +108,62 @@ The same tone at fast_hot on commit f497046 (`--corner fast_hot`, all four cells
 **Comparator strobed every period.** The comparator decided at every falling edge while the filter ran and kicked vcm by about 25 mV. The strobe is now held high while run is high, so the latch keeps one static decision with its input parked on vss, and it strobes only in the search.
 
 ## Comparator
+
+The comparator is a preamplifier ahead of the StrongARM latch and the set-reset latch of the first design. The search reads the OTA under trim at vcm + 11 vos on the tap of its trim-feedback chain, so the comparator's own offset counts divided by G, and the plan allows it 0.5 mV sigma input-referred. The preamplifier's gain divides the latch's offset, and its outputs, not the tap, take the latch's kickback. The preamplifier runs only while en is high. While the filter runs, en is low, its tail is cut, and the latch holds its last decision with clk high.
+
+| Port | Use |
+|---|---|
+| vdd, vss | supplies |
+| inp | tap of the trim-feedback chain, through the multiplexer |
+| inn | vcm |
+| clk | strobe, low for precharge in phase 1 of the search, rising at its end, high while the filter runs |
+| q | 1 when inp is above inn, held until the next strobe, drives one sg13g2_inv_1 |
+| en | high in the search only |
+| vb | an NMOS gate line of the bias cell, which sees only the two gates of the tail unit |
+
+The devices were sized as follows:
+
+| Devices | Size (W/L, um) | Reason |
+|---|---|---|
+| MP1, MP2, input pair | 128/8, 8 fingers | 1024 um2 each, so the pair alone gives about 0.19 mV sigma with the kit's 3.9 mV um, in weak inversion at 0.5 uA a side |
+| MTT over MTB, tail | 8/1 over 2/2 | one bias unit on vb, 1 uA |
+| MEN | 1/0.13 | cuts the tail while en is low |
+| MD1, MD2, diode loads | 4/12 | long and narrow, so the loads' gm and mismatch stay small, while their Vsg still leaves the outputs at 0.54 V at slow_cold |
+| MX1, MX2, cross-coupled loads | 3.4/12 | return 0.85 of the diode current as positive feedback, for a gain of 18 to 21 without hysteresis |
+| CN, CP | 18 x 18 cap_cmim | 0.5 pF on each output takes the latch's kick, and the outputs still settle within a few us |
+| M1, M2, latch pair | 8/1 | half the area of the first design, to halve the charge that it kicks back |
+| other latch and output devices | as in the first design | |
+
+DC operating points of the preamplifier alone (a deck in the run folder, not kept) give a gain of 18.8 at typical, 20.9 at slow_cold and 17.8 at fast_hot, with the outputs at 0.73, 0.54 and 0.92 V and the pair's sources at 0.47, 0.33 and 0.60 V. A DC Monte Carlo of the preamplifier alone gives 0.23 mV sigma at fast_hot (150 samples). The rest comes from the latch, mostly from its cross-coupled devices, divided by the gain.
+
+### Threshold bench
+
+benches/comparator.sp drives the tap as the search does. A bench source behind 5 kOhm and 1.5 pF stands for the OTA's output (about 1/gm of its output stage, and its feedback and plate capacitors). It reaches the tap through one tgate_small unit, and the tap reaches vcm through eleven more (nine always on, the switched unit and the short switch), with the park unit open. vcm comes from vdd/2 through 1 kOhm with 2 pF of cap_cmim, vb from the bias cell on a 1 uA reference, and clk and en from kit inverters driven through 100 Ohm with 2 ns edges. After one decision, clk stays high with en low for most of a period, as while the filter runs. Then y steps by 0.3 mV from -2.7 to +2.7 mV and back, 2 us after each decision, and the comparator decides once a period (26.462 us), with clk low for the second half of each period. benches/comparator_post.tcl reads tap minus vcm 5 ns before each rising clk edge and q 5 ns before the next falling edge. The midpoint of the two inputs around each change of q is printed as cmp_threshold_mv, first for the rising and then for the falling sweep, with half their distance as cmp_resolution_mv. A run in which q changes more than once on a sweep, never changes, changes without a step of the input, or is left between the rails fails. The bench also prints the largest move of the tap within 1 us after the strobe (cmp_kickback_mv) and after the precharge edge (cmp_kickback_precharge_mv), and the comparator's supply current with en high over whole periods (cmp_idd_ua) and with en low (cmp_idd_off_na).
+
+The row cmp_threshold holds every value to -2 to 2 mV over 30 mismatch samples at slow_cold and fast_hot. You run it with `signoff sim signoff/spodix.toml comparator --corner slow_cold,fast_hot --samples 30`. The figures below come from that command and from one nominal run at typical (`--corner typical --samples 0`), both on commit 666b98f, on the schematic (with the extracted tgate_small and bias cells):
+
+| Figure | typical, nominal | slow_cold, 30 samples | fast_hot, 30 samples |
+|---|---|---|---|
+| cmp_threshold_mv | -0.13 | -0.41 to 0.68 | -0.61 to 0.85 |
+| Threshold sigma (mV) | | 0.28 | 0.37 |
+| Samples whose two sweeps differ | | 0 | 2, by one step |
+| cmp_resolution_mv | 0.13 | 0.13 to 0.14 | 0.12 |
+| cmp_kickback_mv | -1.44 | -0.83 to -0.75 | -2.17 to -2.08 |
+| cmp_kickback_precharge_mv | 1.60 | 0.76 to 0.85 | 2.45 to 2.59 |
+| cmp_idd_ua | 1.09 | 0.88 to 1.21 | 1.09 to 1.34 |
+| cmp_idd_off_na | 8.7 | 3.7 to 4.5 | 113 to 130 |
+
+The row was met. The means are 0.05 mV at slow_cold and 0.08 mV at fast_hot. In the two fast_hot samples whose sweeps differ, the threshold lies within a few uV of a step of the sweep, so a trace of history moves it by one step. The current with en low is leakage of the latch and logic devices, because in a deck of the comparator alone it stays at 123 to 130 nA at fast_hot whether MEN is 1/0.13, 1/0.5 or 0.5/1 um. A run takes about 9 CPU seconds of ngspice (8.8 s for the typical run), and the 60 mismatch runs took 618 CPU seconds with signoff's own work.
+
+**Offset of 0.48 mV sigma at fast_hot.** With a 64/8 um input pair and the cross-coupled loads at 0.7 and then 0.8 of the diode width, the bench gave 0.56 and then 0.48 mV sigma at fast_hot (28 and 29 samples, `signoff sim` of the working tree). The latch's share was larger than its input pair suggested. In hand copies of the bench (not kept), mismatch on the latch alone gave 0.28 mV at fast_hot (30 samples), mismatch on M3 to M6 alone 0.29 mV (20 samples) and on the latch pair alone 0.15 mV (30 samples). Four times the area for M3 to M6 brought that part only to 0.25 mV. The cross-coupled loads now return 0.85 of the diode current and the input pair is 128/8 um, which gives 0.37 mV.
+
+**Kickback of -4.3 and +8 mV at the tap.** With the first design's 16/1 um latch pair and nothing but gates on the preamplifier outputs, the tap moved by -4.3 mV at the strobe and +8 mV at the precharge edge at typical (a hand copy of the bench, not kept). The channel charge of the latch pair, thrown onto the preamplifier outputs, was coupled through the input pair's Cgd. An 8/1 um latch pair and 0.5 pF on each output brought it to -1.3 and +1.5 mV.
+
+**Strobe edges stepped over.** ngspice 45 skips some corners of a repeating pulse source, and of a pwl source that repeats from a later time (r > 0), and takes one step of 10 to 60 ns across the edge. The latch then resolves inside that step, and some decisions came out wrong. The bench therefore lists every edge of the strobe.
+
+**Timestep too small at strobe edges.** At reltol = 1e-3, 4 of 60 mismatch runs stopped at a strobe edge with 'timestep too small', and at 5e-4 one of 60 still did (fast_hot sample 15, at a precharge edge). A breakpoint 100 ns ahead of each edge, which kept the steps before it at 10 to 40 ns, did not cure that run, so a long step before the edge is not the cause. A 20 fF wire load on clk, which stands for the strobe line from the clock generator, cured it, and with that load and reltol = 5e-4 all 60 runs ended. The cause is not found.
+
+**Set-reset latch balanced at the operating point.** The operating point leaves q and qb at vdd/2, and in that state the set-reset latch loads the StrongARM outputs unequally during the first decision. In a deck of the comparator alone at fast_hot, the first decision came out wrong with 1 mV at the input. The bench starts q low with .ic.
 
 **SR latch stuck with a NAND latch.** The StrongARM outputs precharge high, and a NAND SR latch fed from them held its last state in both phases. The latch is now a NOR pair driven through buffers, so it follows each decision.
 
