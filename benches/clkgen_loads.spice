@@ -54,4 +54,4 @@ xs1 vdd 0 vcm s1 s1b short_load
 xs2 vdd 0 vcm s2 s2b short_load
 xs3 vdd 0 vcm s3 s3b short_load
 
-xcmp vdd 0 vcm vcm strobe cmp comparator
+xcmp vdd 0 vcm vcm strobe cmp 0 0 comparator

@@ -13,6 +13,7 @@ Spodix start-up trim
 .control
 run
 wrdata trim.dat v(out) v(clk_adc) v(vcm) v(done) v(rst_n) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(xdut.y1) v(xdut.y2) v(xdut.y3)
+rusage
 quit
 .endc
 .end

@@ -261,3 +261,9 @@ N 1700 300 1800 300 {}
 N 2000 300 2060 300 {}
 C {lab_pin.sym} 2060 300 0 1 {name=l77 sig_type=std_logic lab=qb}
 T {NOR pair, 4x NMOS width in the series pull-ups; q drives one standard-cell input} 1580 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 500 0 0 {name=MPK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 470 0 1 {name=l90 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1180 530 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 500 0 0 {name=l92 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1180 500 0 1 {name=l93 sig_type=std_logic lab=vdd}
+T {parks the latch at q low while en is low, so that no latch node is left undecided at power-up} 1200 490 0 0 0.15 0.15 {}
