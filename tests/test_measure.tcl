@@ -204,10 +204,10 @@ check_error "recovery refuses a missing file" {measure::recovery_figures [file j
 source [file join $root scripts speed.tcl]
 set logs [file join $here cases]
 check "CPU time of a known log" {abs([speed::cpu_seconds [file join $logs speed_cpu.log]] - 154.0) < 1e-9}
-check "periods of the trim deck" {[speed::deck_periods [file join $root benches trim.sp]] == 47}
+check "periods of the trim deck" {[speed::slice_periods [file join $root benches trim.sp]] == 47}
 check_error "speed refuses a failed run" {speed::cpu_seconds [file join $logs speed_failed.log]} "*ended with status 1*"
 check_error "speed refuses a garbled time line" {speed::cpu_seconds [file join $logs speed_garbled.log]} "*no line of user and system seconds*"
 check_error "speed refuses a log without a status" {speed::cpu_seconds [file join $here cases garbled.dat]} "*exit status*"
 check_error "speed refuses a missing log" {speed::cpu_seconds [file join $logs none.log]} "*no run log*"
-check_error "speed refuses a deck without tstop" {speed::deck_periods [file join $root benches harness.spice]} "*no tstop*"
+check_error "speed refuses a deck without tstop" {speed::slice_periods [file join $root benches harness.spice]} "*no tstop*"
 

@@ -22,7 +22,7 @@ bias <- ibias (1 uA)
 
 Phase 1 is the high half of clk. The output is valid at the end of phase 1, so the ADC samples at the falling edge of clk, and its sampling capacitor may be connected for the whole time clk is high. In phase 2 (clk low) every OTA is reset, and the out pin is disconnected from OTA3 and left open, so an ADC capacitor that is discharged in phase 2 never disturbs the reset.
 
-The end of phase 1 is ordered. The switches that connect OTA outputs to floating plates and the out switch open first, on an advanced phase that is fully off 0.8 to 1.6 ns after the falling clk edge crosses mid-supply. The input-branch switches open 2.6 to 2.9 ns later, and phase 2 starts one non-overlap gap of 7 to 16 ns after them. The ADC must open its own sampling switch after the out switch, so you should place the ADC's sampling edge at least 2 ns after the falling clk edge (the benches use 10 ns). An earlier sampling edge leaves the ADC switch's charge on the plate that samples OTA3.
+The end of phase 1 is ordered. The switches that connect OTA outputs to floating plates and the out switch open first, on an advanced phase that is fully off 0.6 to 1.3 ns after the falling clk edge crosses mid-supply. The input-branch switches open 2.1 to 3.0 ns later, and phase 2 starts one non-overlap gap of 8 to 11 ns after them. The ADC must open its own sampling switch after the out switch, so you should place the ADC's sampling edge at least 2 ns after the falling clk edge (the benches use 10 ns). An earlier sampling edge leaves the ADC switch's charge on the plate that samples OTA3.
 
 While rst_n is low the filter runs with every trim code at mid-scale. After rst_n rises and has passed two synchronising flops, run falls and the three OTAs are trimmed in turn, each with one settling period in reset and six decision periods. In a decision period the OTA under trim is held in a resistive closed loop. Its reset switch is open, its virtual ground is tied to vcm through a short switch, and eleven switch units identical to the short run from its output to its virtual ground, so its output sits at vcm plus twelve times its input offset and never near a rail. Its DAC is shifted by half an LSB while it is trimmed, which centres the search's rounding on the null. Nothing in the ladder switches during a decision, because the plate switches, the out switch and the input switches stay open and the direct input plates stay on vcm. The comparator reads the feedback path one unit from the output, at eleven twelfths of the output's distance from vcm, at the end of phase 1, and the logic keeps or clears the trial bit at the next rising edge. After the last decision run rises, the clock generator holds every OTA in reset for one more full period while both phases run, and then done is asserted, 24.25 clock periods after reset release. run and ramp change only in phase 2 and reach the switches through latches in the clock generator. The comparator is powered and strobed only during the search. If rst_n falls during the search, the codes return to mid-scale at once and the filter enters running through the same flush period. The out pin floats during the decision periods, so you should read the output only after done. The filter inverts, with a DC gain of -1 about vcm.
 
@@ -66,7 +66,7 @@ make tone    # build, then the 1 kHz tone at the typical corner; prints gain_db
 make test    # build, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` alone builds the xschem netlists, the Icarus image and the drawn layouts (build/layout/). `make picture` redraws doc/ota_layout.png from the OTA layout. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. `make speed` times a 20-period slice of the 1 kHz tone at typical, with its start-up trim, against commit 18d141a (or REFERENCE=commit) and prints both CPU times a period; its bench lives in benches/speed.toml, outside the sign-off configuration. CI runs .ci/run, which installs make, tcl, rsync and patch if they are missing and then calls `make test`.
+`make` alone builds the xschem netlists, the Icarus image and the drawn layouts (build/layout/). `make picture` redraws doc/ota_layout.png from the OTA layout. `make caps` regenerates netlist/spodix_caps.spice from the ladder derivation. `make speed` runs the trim bench at typical (mismatch sample 1) in the current tree and at commit 85cae74 (or REFERENCE=commit) side by side, and prints both CPU times and their ratio. `make trim-gain` runs the trim loop's gain bench over 200 mismatch samples at slow_cold. `make clkgen-cpu` times a 10-period deck of the clock generator with its loads beside the generator of commit 85cae74 (or CLKGEN_REFERENCE=commit), both at once in three rounds, and prints the least CPU time of each and their ratio. CI runs .ci/run, which installs make, tcl, rsync and patch if they are missing and then calls `make test`.
 
 ## Layout of the repository
 
@@ -76,7 +76,7 @@ make test    # build, unit tests, then signoff run on every configuration in sig
 | layout/ | Magic Tcl scripts of the drawn cells (ota, tgate, tgate_small, bias), their shared procedures and the picture script |
 | netlist/ | SPICE levels above the leaves: ladder, capacitor set (generated), top, trim logic wrapper |
 | rtl/ | trim sequencer and its d_cosim wrapper |
-| scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl) and the sampled-output measurements (measure.tcl) |
+| scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl), the sampled-output measurements (measure.tcl), the comparator's threshold measurement (comparator.tcl) and the speed comparisons |
 | benches/ | ngspice decks, their Tcl post-processing and the trim DAC residual bench |
 | signoff/ | sign-off configurations (the filter, and the drawn OTA core), the locked limits and the pending list |
 | tests/ | unit tests of the measurements and the ladder derivation, test inputs and planted faults |

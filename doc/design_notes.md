@@ -1,6 +1,6 @@
 # Spodix design notes
 
-Each entry is a failure met while building the transistor filter, with its cause and the fix that was made. Figures name the run that gave them and come from the schematic unless they say otherwise. The figures of the OTA, switch, clock and comparator sections come from block benches of each cell alone, run while the cells were sized. Those decks did not follow the sign-off conventions and are not kept, so those figures cannot be rerun from the project yet.
+Each entry is a failure met while building the transistor filter, with its cause and the fix that was made. Figures name the run that gave them and come from the schematic unless they say otherwise. The figures of the OTA, switch and clock sections, and of the first comparator, come from block benches of each cell alone, run while the cells were sized. Those decks did not follow the sign-off conventions and are not kept, so those figures cannot be rerun from the project yet.
 
 ## OTA
 
@@ -169,7 +169,104 @@ The same tone at fast_hot on commit f497046 (`--corner fast_hot`, all four cells
 
 **Comparator strobed every period.** The comparator decided at every falling edge while the filter ran and kicked vcm by about 25 mV. The strobe is now held high while run is high, so the latch keeps one static decision with its input parked on vss, and it strobes only in the search.
 
+### Clock generator for the closed-loop search
+
+In the closed-loop search the OTA under trim keeps its reset switch open and its short switch and trim-feedback path closed in both phases, so nothing in the ladder switches during a decision. The generator therefore drives the search controls as static levels that move only in phase 2, and it was redrawn with as few devices as that job allows, because every device is evaluated at every Newton iteration of every bench. It has 123 MOS devices and 18 wire estimates, against 138 and 6 in the generator of commit 85cae74.
+
+clk drives the gates directly, without an input inverter. A first delay stage delays only the falling edge of clk by the advance (advanced), and a second stage delays advanced on both edges by a gap (delayed). As before, each stage switches a long device with a static gate through a minimum-length device at the rail. pa is a NAND of clk, delayed and the three sb lines, p1 a NAND of advanced, delayed and run_l, and the internal phase 2 a NOR of clk and delayed. Each phase pair comes from one node through a small inverter and an always-on pass gate, each followed by an equal output stage. For p2 the output stages are a NAND with run_l and a NOR with run_lb, so the latches still take the internal phase 2 from before that forcing. run and the three ramps pass through latches that are transparent in the internal phase 2 only. The outputs then follow this table, where run_l and rampk_l are the latched inputs.
+
+| Output | While the filter runs (run_l high) | During the search (run_l low) |
+|---|---|---|
+| pa, pab | advanced phase 1 | as while running, but off while any rampk_l is high |
+| p1, p1b | phase 1 | off |
+| p2, p2b | phase 2 | on |
+| rk, rkb | phase 2 | on, but off while rampk_l is high |
+| sk, skb | off | on while rampk_l is high |
+| strobe | high | low in phase 1, so the comparator evaluates from the end of phase 1 |
+
+Each ramp latch writes a node that feeds a matched driver like the phases, so sk and skb move together (R24), and a weak long-channel pass gate from sk holds the node. The delay from the falling clk edge to sk takes the place of the retiming of sel (R23). The reset lines are p2 and p2b passed through a pass gate that sk opens, with a pull-down on rk and a pull-up on rkb. rk therefore follows p2 while the filter runs and in the settling and flush periods, and is off while sk is on. In every NAND and NOR whose output can be held, the held input sits next to the output, so the switching inputs below it share no charge with a held line. At the end of a decision, p2 dips by about 5% of vdd while it charges rk back through the reopened pass gate. The operating point comes up in phase 2 with the latches transparent, so they hold what the logic gives at power-up (run high, ramps low).
+
+The clkgen bench drops run in the middle of a phase 1, and one period later raises ramp1 for one period, again in the middle of a phase 1. Besides the gaps, the advance and the skews, it prints the delay from the falling clk edge to each edge of s1 (control_delay_ns) and, as hold_pct, how far each held line strays from its rail (p1 off and p2 on while run is low, every reset on in the settling period, pa and r1 off and s1 on through the decision, the strobe). The project's row clock_hold bounds that figure to 10% of vdd. The loads are those of the closed-loop ladder: five small gates and one full gate on pa, four full gates on p1, two on p2, one small gate on each reset line, and three small gates, one steering gate of 0.5/0.5 um and one inverter input on each short line. `signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot` on commit 1dd6bbf (schematic generator and comparator, extracted gates) gives:
+
+| Figure | typical | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| Gap after phase 1 (ns) | 9.41 | 10.84 | 8.96 | 5 to 20 |
+| Gap after phase 2 (ns) | 8.99 | 8.20 | 9.78 | 5 to 20 |
+| Advance (ns) | 2.32 | 3.00 | 2.10 | 1 or more |
+| Skew of the 12 measured edges (ps) | -18.5 to 23.4 | -43.0 to 40.1 | -24.0 to 23.7 | -100 to 100 |
+| Falling clk edge to s1 on and off (ns) | 13.13, 13.09 | 15.94, 15.89 | 12.04, 12.01 | 0 to 40 |
+| Worst held line (% of vdd from its rail) | 4.81 | 4.36 | 5.06 | -10 to 10 |
+| pa fully off after the falling clk edge (ns) | 0.83 | 1.28 | 0.59 | none |
+
+The same bench with the generator of commit 85cae74 shows why the generator had to change: s1 lags s1b by 151 to 443 ps, s1 follows ramp1 only in the next phase 1 (13.25 us later), and p1, pa and r1 are not held (a hand copy of the bench at the three corners, not kept). At the crossings (`signoff sim benches/crossings.toml clkgen` on commit 48968da at ff_hot_low, ss_cold_high, ff_slow_passives and ss_fast_passives) the gaps are 6.65 to 11.77 ns, the advance 1.81 to 3.02 ns, the skews -54.7 to 40.3 ps, the control delays 10.6 to 15.9 ns and the worst held line 5.16%, all inside the rows. The 1 kHz tone at typical, with the filter held running in reset, gives -3.0563 dB, 32.709 uA and an output offset of 0.339 mV (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit 052605a), against -3.0969 dB and 32.709 uA with the earlier generator (see Simulation, Tone benches hold the trim in reset). The trim bench was not run, because the ladder does not yet have the closed-loop search.
+
+`make clkgen-cpu` compares the CPU time of the two generators. It netlists the clock generator of commit 85cae74 (or CLKGEN_REFERENCE) as clkgen_reference and runs a 10-period deck of each generator with the bench's loads at typical, both at once so that they share the machine's load, in three rounds, and prints the least analysis time of each. On commit 17abc64, with other runs loading the machine, the new generator took 12.10 s and 10,070 transient iterations against 13.56 s and 10,882 iterations (ratio 0.893), and a run on commit 48968da gave 11.60 s against 13.22 s (0.877). Single rounds spread by up to 13%, while the iteration counts repeat exactly. The loads (146 MOS devices of gates, comparator and inverters) are the same in both decks, so the generator's own saving is larger than the ratio. Counting device evaluations as devices times iterations, the whole deck falls to 0.88 of the earlier one.
+
+**Short lines skewed by a pass gate on the load.** The first short driver took s from a small inverter and sb from an always-on pass gate, both straight on the lines, which saves two devices per OTA. A pass gate conducts poorly near mid-supply at slow_cold, so sb lagged s by up to 193 ps there, against 64 ps at typical (hand copies of the bench, not kept). Each branch now ends in an output inverter, as the phase drivers do.
+
+**Slow latch node skewed the short pair.** With the ramp latch's input gate at the run latch's 0.3/0.3 um, the latch node rose in 0.8 ns at slow_cold, because it also carries the driver's inputs and the keeper. The pass-gate branch follows the node's slope and the inverter branch does not, so sb lagged s by 141 ps. An input gate of 0.6/1.2 um brought the pair within 32 ps.
+
+**Latch clocks skewed p2.** With all four latches clocked from the internal phase 2 and the small inverter's output, p2b led p2 by 109 ps at slow_cold, because the latch gates loaded one branch of the p2 driver more than the other. The latches' NMOS gates now hang on the pass-gate branch and their PMOS gates on the small inverter, and that driver's small inverter and pass gate are twice as wide as for pa, which brought the p2 skews at slow_cold to -15 and -20 ps.
+
+**Delay nodes still kick past the rails.** When a delay stage's switch turns on at the rail, its long device's channel charge changes at once in the simulator's quasi-static model, and part of it is taken from the output node. In the bench the advance node reaches -0.52 V at slow_cold and the gap node 2.10 V at fast_hot on a 1.32 V supply, against -0.67 V and 2.02 V in the generator of commit 85cae74 (node probes of hand copies of the bench at the three corners, not kept). In a real channel that charge spreads with the channel's own RC delay, so the kick is most likely an artefact of the model, but the solver still sees it. Splitting the long NMOS into two series halves pushed their middle node to 10.5 V, so each stage keeps one long device. You should look here first if a transient stops within about 15 ns of a clk edge.
+
 ## Comparator
+
+The comparator is a preamplifier ahead of the StrongARM latch and the set-reset latch of the first design. The search reads the OTA under trim at vcm + 11 vos on the tap of its trim-feedback chain, so the comparator's own offset counts divided by G, and the plan allows it 0.5 mV sigma input-referred. The preamplifier's gain divides the latch's offset, and its outputs, not the tap, take the latch's kickback. The preamplifier runs only while en is high. While the filter runs, en is low, its tail is cut, and the latch holds its last decision with clk high.
+
+| Port | Use |
+|---|---|
+| vdd, vss | supplies |
+| inp | tap of the trim-feedback chain, through the multiplexer |
+| inn | vcm |
+| clk | strobe, low for precharge in phase 1 of the search, rising at its end, high while the filter runs |
+| q | 1 when inp is above inn, held until the next strobe, drives one sg13g2_inv_1 |
+| en | high in the search only |
+| vb | an NMOS gate line of the bias cell, which sees only the two gates of the tail unit |
+
+The devices were sized as follows:
+
+| Devices | Size (W/L, um) | Reason |
+|---|---|---|
+| MP1, MP2, input pair | 128/8, 8 fingers | 1024 um2 each, so the pair alone gives about 0.19 mV sigma with the kit's 3.9 mV um, in weak inversion at 0.5 uA a side |
+| MTT over MTB, tail | 8/1 over 2/2 | one bias unit on vb, 1 uA |
+| MEN | 1/0.13 | cuts the tail while en is low |
+| MD1, MD2, diode loads | 4/12 | long and narrow, so the loads' gm and mismatch stay small, while their Vsg still leaves the outputs at 0.54 V at slow_cold |
+| MX1, MX2, cross-coupled loads | 3.4/12 | return 0.85 of the diode current as positive feedback, for a gain of 18 to 21 without hysteresis |
+| CN, CP | 18 x 18 cap_cmim | 0.5 pF on each output takes the latch's kick, and the outputs still settle within a few us |
+| M1, M2, latch pair | 8/1 | half the area of the first design, to halve the charge that it kicks back |
+| other latch and output devices | as in the first design | |
+
+DC operating points of the preamplifier alone (a deck in the run folder, not kept) give a gain of 18.8 at typical, 20.9 at slow_cold and 17.8 at fast_hot, with the outputs at 0.73, 0.54 and 0.92 V and the pair's sources at 0.47, 0.33 and 0.60 V. A DC Monte Carlo of the preamplifier alone gives 0.23 mV sigma at fast_hot (150 samples). The rest comes from the latch, mostly from its cross-coupled devices, divided by the gain.
+
+### Threshold bench
+
+benches/comparator.sp drives the tap as the search does. A bench source behind 5 kOhm and 1.5 pF stands for the OTA's output (about 1/gm of its output stage, and its feedback and plate capacitors). It reaches the tap through one tgate_small unit, and the tap reaches vcm through eleven more (nine always on, the switched unit and the short switch), with the park unit open. vcm comes from vdd/2 through 1 kOhm with 2 pF of cap_cmim, vb from the bias cell on a 1 uA reference, and clk and en from kit inverters driven through 100 Ohm with 2 ns edges. After one decision, clk stays high with en low for most of a period, as while the filter runs. Then y steps by 0.3 mV from -2.7 to +2.7 mV and back, 2 us after each decision, and the comparator decides once a period (26.462 us), with clk low for the second half of each period. benches/comparator_post.tcl reads tap minus vcm 5 ns before each rising clk edge and q 5 ns before the next falling edge. The midpoint of the two inputs around each change of q is printed as cmp_threshold_mv, first for the rising and then for the falling sweep, with half their distance as cmp_resolution_mv. A run in which q changes more than once on a sweep, never changes, changes without a step of the input, or is left between the rails fails. The bench also prints the largest move of the tap within 1 us after the strobe (cmp_kickback_mv) and after the precharge edge (cmp_kickback_precharge_mv), and the comparator's supply current with en high over whole periods (cmp_idd_ua) and with en low (cmp_idd_off_na).
+
+The row cmp_threshold holds every value to -2 to 2 mV over 30 mismatch samples at slow_cold and fast_hot. You run it with `signoff sim signoff/spodix.toml comparator --corner slow_cold,fast_hot --samples 30`. The figures below come from that command and from one nominal run at typical (`--corner typical --samples 0`), both on commit 666b98f, on the schematic (with the extracted tgate_small and bias cells):
+
+| Figure | typical, nominal | slow_cold, 30 samples | fast_hot, 30 samples |
+|---|---|---|---|
+| cmp_threshold_mv | -0.13 | -0.41 to 0.68 | -0.61 to 0.85 |
+| Threshold sigma (mV) | | 0.28 | 0.37 |
+| Samples whose two sweeps differ | | 0 | 2, by one step |
+| cmp_resolution_mv | 0.13 | 0.13 to 0.14 | 0.12 |
+| cmp_kickback_mv | -1.44 | -0.83 to -0.75 | -2.17 to -2.08 |
+| cmp_kickback_precharge_mv | 1.60 | 0.76 to 0.85 | 2.45 to 2.59 |
+| cmp_idd_ua | 1.09 | 0.88 to 1.21 | 1.09 to 1.34 |
+| cmp_idd_off_na | 8.7 | 3.7 to 4.5 | 113 to 130 |
+
+The row was met. The means are 0.05 mV at slow_cold and 0.08 mV at fast_hot. In the two fast_hot samples whose sweeps differ, the threshold lies within a few uV of a step of the sweep, so a trace of history moves it by one step. The current with en low is leakage of the latch and logic devices, because in a deck of the comparator alone it stays at 123 to 130 nA at fast_hot whether MEN is 1/0.13, 1/0.5 or 0.5/1 um. A run takes about 9 CPU seconds of ngspice (8.8 s for the typical run), and the 60 mismatch runs took 618 CPU seconds with signoff's own work.
+
+**Offset of 0.48 mV sigma at fast_hot.** With a 64/8 um input pair and the cross-coupled loads at 0.7 and then 0.8 of the diode width, the bench gave 0.56 and then 0.48 mV sigma at fast_hot (28 and 29 samples, `signoff sim` of the working tree). The latch's share was larger than its input pair suggested. In hand copies of the bench (not kept), mismatch on the latch alone gave 0.28 mV at fast_hot (30 samples), mismatch on M3 to M6 alone 0.29 mV (20 samples) and on the latch pair alone 0.15 mV (30 samples). Four times the area for M3 to M6 brought that part only to 0.25 mV. The cross-coupled loads now return 0.85 of the diode current and the input pair is 128/8 um, which gives 0.37 mV.
+
+**Kickback of -4.3 and +8 mV at the tap.** With the first design's 16/1 um latch pair and nothing but gates on the preamplifier outputs, the tap moved by -4.3 mV at the strobe and +8 mV at the precharge edge at typical (a hand copy of the bench, not kept). The channel charge of the latch pair, thrown onto the preamplifier outputs, was coupled through the input pair's Cgd. An 8/1 um latch pair and 0.5 pF on each output brought it to -1.3 and +1.5 mV.
+
+**Strobe edges stepped over.** ngspice 45 skips some corners of a repeating pulse source, and of a pwl source that repeats from a later time (r > 0), and takes one step of 10 to 60 ns across the edge. The latch then resolves inside that step, and some decisions came out wrong. The bench therefore lists every edge of the strobe.
+
+**Timestep too small at strobe edges.** At reltol = 1e-3, 4 of 60 mismatch runs stopped at a strobe edge with 'timestep too small', and at 5e-4 one of 60 still did (fast_hot sample 15, at a precharge edge). A breakpoint 100 ns ahead of each edge, which kept the steps before it at 10 to 40 ns, did not cure that run, so a long step before the edge is not the cause. A 20 fF wire load on clk, which stands for the strobe line from the clock generator, cured it, and with that load and reltol = 5e-4 all 60 runs ended. The cause is not found.
+
+**Set-reset latch balanced at the operating point.** The operating point leaves q and qb at vdd/2, and in that state the set-reset latch loads the StrongARM outputs unequally during the first decision. In a deck of the comparator alone at fast_hot, the first decision came out wrong with 1 mV at the input. The bench starts q low with .ic.
 
 **SR latch stuck with a NAND latch.** The StrongARM outputs precharge high, and a NAND SR latch fed from them held its last state in both phases. The latch is now a NOR pair driven through buffers, so it follows each decision.
 
