@@ -12,6 +12,9 @@ set channel_margin 2.2
 # strapped sideways by side_straps
 set climb 1
 
+# Nets joined by a track between their own stubs, with no trunk
+set local_nets {}
+
 # Start a cell in its own folder under build/layout
 # Stale .mag files would be loaded and painted over, so the folder is emptied first.
 proc start_cell {name} {
@@ -73,24 +76,57 @@ proc first_pin {pins names} {
     error "no pin among $names"
 }
 
-# Place one device with its lower left corner at x, y
-# Strips alternate drain and source from the left, so even strips are drains.
+# Generate one device at x, y and return its pins
 # The kit's rule set puts the gate contact and the guard ring too close for the
 # KLayout deck (M2.b, V1.b, pSD.i, pSD.j, M1.e), so both are moved out here.
-proc place {name type w l nf x y drain gate source} {
-    global row_up row_down row_right row_top climb
-    set small [expr {$w < 0.5}]
+proc generate {name type w l nf x y} {
+    global climb
     # Strapped switches take Via1 on 30% of each strip, so that the drain and
     # source Metal2 face each other over less length.
     set cover [expr {$climb ? 100 : 30}]
-    set guard_distance [expr {$small ? 0.7 : 0.4}]
+    set guard_distance [expr {$w < 0.5 ? 0.7 : 0.4}]
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf m 1 \
         guard 1 topc 0 botc 1 viagb 0 viagt 0 viasrc $cover viadrn $cover \
         gate_to_polycont 0.36 set_y_to_guard $guard_distance
     set cell [instance list celldef $name]
     if {![file exists $cell.mag]} { writeall force $cell }
-    set pins [device_pins $cell]
+    return [device_pins $cell]
+}
+
+# Measure the width of a device by generating it aside and deleting it
+proc device_width {type w l nf} {
+    global widths
+    set key [list $type $w $l $nf]
+    if {![info exists widths]} { set widths [dict create] }
+    if {![dict exists $widths $key]} {
+        set pins [generate probe $type $w $l $nf -500 -500]
+        lassign [dict get $pins bbox] bx1 by1 bx2 by2
+        dict set widths $key [expr {$bx2 - $bx1}]
+        select cell probe
+        delete
+    }
+    return [dict get $widths $key]
+}
+
+# Width of a row of devices, gaps included
+proc row_width {bulk devices} {
+    global gap well_gap
+    set spacing [expr {$bulk eq "vdd" ? $well_gap : $gap}]
+    set width [expr {-$spacing}]
+    foreach device $devices {
+        lassign $device name type w l nf
+        set width [expr {$width + [device_width $type $w $l $nf] + $spacing}]
+    }
+    return $width
+}
+
+# Place one device with its lower left corner at x, y
+# Strips alternate drain and source from the left, so even strips are drains.
+proc place {name type w l nf x y drain gate source} {
+    global row_up row_down row_right row_top climb
+    set small [expr {$w < 0.5}]
+    set pins [generate $name $type $w $l $nf $x $y]
     lassign [dict get $pins bbox] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
     set oy [expr {$y - $by1}]
@@ -141,18 +177,18 @@ proc place {name type w l nf x y drain gate source} {
 
 # Lay out one row of devices on a shared bulk rail, with its two channels
 # Each entry is: name type w l nf drain gate source.
-proc row {y bulk devices} {
+proc row {y bulk devices {left 0.0}} {
     global row_up row_down row_right row_top rows gap well_gap
     set spacing [expr {$bulk eq "vdd" ? $well_gap : $gap}]
     set row_up {}
     set row_down {}
     set row_top $y
-    set x 0.0
+    set x $left
     foreach device $devices {
         lassign $device name type w l nf drain gate source
         set x [expr {[place $name $type $w $l $nf $x $y $drain $gate $source] + $spacing}]
     }
-    lappend rows [dict create bottom $y top $row_top right $row_right \
+    lappend rows [dict create bottom $y top $row_top left $left right $row_right \
         up $row_up down $row_down bulk $bulk]
 }
 
@@ -166,11 +202,21 @@ proc nets_of {stubs} {
 }
 
 # Place rows of bulk net and devices from the bottom, leaving room for the channels
-proc place_rows {layout_rows} {
+# With align at right, every row ends at the right edge of the widest row, so
+# that the tracks of short rows stay short.
+proc place_rows {layout_rows {align left}} {
     global rows channel_margin track_pitch
     set rows {}
     set y 0.0
+    set widest 0.0
+    if {$align eq "right"} {
+        foreach {bulk devices} $layout_rows {
+            set widest [expr {max($widest, [row_width $bulk $devices])}]
+        }
+    }
     foreach {bulk devices} $layout_rows {
+        set left 0.0
+        if {$align eq "right"} { set left [expr {$widest - [row_width $bulk $devices]}] }
         set gates {}
         foreach device $devices {
             set net [lindex $device 6]
@@ -178,7 +224,7 @@ proc place_rows {layout_rows} {
         }
         set y [expr {$y + $channel_margin + [llength $gates] * $track_pitch + 0.8}]
         puts "placing [llength $devices] devices at y = [grid $y]"
-        row $y $bulk $devices
+        row $y $bulk $devices $left
         set last [lindex $rows end]
         set y [expr {[dict get $last top] + $channel_margin + \
             [llength [nets_of [dict get $last up]]] * $track_pitch}]
@@ -187,11 +233,11 @@ proc place_rows {layout_rows} {
 
 # List the rows' nets in the order met, with bulk nets last
 proc row_nets {} {
-    global rows
+    global rows local_nets
     set nets {}
     foreach r $rows {
         foreach net [concat [nets_of [dict get $r up]] [nets_of [dict get $r down]]] {
-            if {$net ni $nets} { lappend nets $net }
+            if {$net ni $nets && $net ni $local_nets} { lappend nets $net }
         }
     }
     foreach r $rows {
@@ -233,12 +279,18 @@ proc channel {stubs base direction} {
     set index 0
     foreach net [nets_of $stubs] {
         set ty [expr {$base + $direction * $index * $track_pitch}]
-        set tx [dict get $trunk_x $net]
+        set local [expr {![dict exists $trunk_x $net]}]
+        if {$local} {
+            set tx -1e9
+        } else {
+            set tx [dict get $trunk_x $net]
+        }
         set left $tx
         foreach stub $stubs {
             lassign $stub name sx sy
             if {$name ne $net} continue
-            if {$sx < $left} { set left $sx }
+            if {$sx < $left || $left == -1e9} { set left $sx }
+            if {$local && $sx > $tx} { set tx $sx }
             if {$direction > 0} {
                 rect metal4 [expr {$sx - 0.1}] [expr {$sy - 0.145}] [expr {$sx + 0.1}] [expr {$ty + 0.145}]
             } else {
@@ -248,8 +300,10 @@ proc channel {stubs base direction} {
         }
         set half [expr {$track_width / 2.0}]
         rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$tx + 0.2}] [expr {$ty + $half}]
-        via via3 $tx $ty
-        reach $net $ty
+        if {!$local} {
+            via via3 $tx $ty
+            reach $net $ty
+        }
         incr index
     }
 }
@@ -270,7 +324,7 @@ proc bulk_rails {} {
         set net [dict get $r bulk]
         set yr [dict get $r bottom]
         set tx [dict get $trunk_x $net]
-        rect metal1 -0.5 [expr {$yr - 0.38}] [expr {$tx + 0.3}] [expr {$yr + 0.08}]
+        rect metal1 [expr {[dict get $r left] - 0.5}] [expr {$yr - 0.38}] [expr {$tx + 0.3}] [expr {$yr + 0.08}]
         via via1 $tx [expr {$yr - 0.15}]
         rect metal2 [expr {$tx - 0.1}] [expr {$yr - 0.295}] [expr {$tx + 0.1}] [expr {$yr + 0.445}]
         via via2 $tx [expr {$yr + 0.3}]
@@ -347,12 +401,17 @@ proc route_gates {} {
     }
 }
 
-# Give each net of the rows a trunk, the given nets rightmost, and route the rows
-proc route_to_trunks {rightmost} {
+# Give each net of the rows a trunk, the given nets leftmost and rightmost, and
+# route the rows
+proc route_to_trunks {rightmost {leftmost {}}} {
     set nets [row_nets]
     foreach net $rightmost {
         set nets [lsearch -all -inline -not -exact $nets $net]
         lappend nets $net
+    }
+    foreach net [lreverse $leftmost] {
+        set nets [lsearch -all -inline -not -exact $nets $net]
+        set nets [linsert $nets 0 $net]
     }
     set right [trunks $nets]
 
