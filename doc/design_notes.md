@@ -32,21 +32,38 @@ The search keeps a bit while out stays above vcm with th high, and the filter th
 
 The extracted cell renumbers the devices, so each sample draws another mismatch than on the schematic, and the two worst cases differ for that reason. The worst schematic sample (fast_hot sample 96) has a mid-scale step of 1.96 LSB and an offset at code 32 only 0.05 mV below vcm with th high, so the search cleared the MSB and ended at code 31. A step above about 2 LSB leaves more than 1.5 LSB for offsets that land just below it, so the residual row is met with little margin in its tail. One more decision after the search was tried in the same bench (`tclsh benches/trim_dac.tcl walk`, a configuration outside signoff/, commit 2270ac0, extracted layout, the same 100 samples a corner): a last reading at the final code with th low that moves the code one LSB towards the null. It left 1 of 100 samples at slow_cold above 1.5 LSB (worst 1.62 LSB) and a worst of 1.35 LSB at fast_hot, with a mean magnitude of 0.72 to 0.76 LSB against 0.25 to 0.29 LSB without it, because it always moves the code and so undoes the centring. The trim logic has no such step.
 
+**DAC devices outside the models' range.** The kit's lv MOS models are valid for L from 0.13 to 10 um and W from 0.15 to 10 um per finger (the header of the kit's lv MOS parameter library), but the DAC units and series devices were 0.5/20 um, and the schematic drew each top device of the input pair as one 16 um finger. The residual bench on hand-edited schematics (`signoff sim signoff/spodix.toml trim_dac --corner slow_cold,fast_hot --schematic --samples 100`, working tree after commit 8c51a77) gave:
+
+| Unit | Residual, slow_cold (LSB) | Residual, fast_hot (LSB) | Over 1.5 LSB | LSB, slow_cold (mV) | LSB, fast_hot (mV) |
+|---|---|---|---|---|---|
+| 0.25/10 um, series element two units side by side | -0.49 to 0.61 | -0.46 to 1.77 | 1 of 200 | 0.35 to 0.40 | 0.66 to 0.73 |
+| two 0.5/10 um in series, series element one 0.5/10 um | -0.51 to 0.64 | -0.44 to 0.77 | 0 of 200 | 0.37 to 0.41 | 0.48 to 0.51 |
+| two 0.6/10 um in series, series element one 0.6/10 um | -0.49 to 0.62 | -0.43 to 0.81 | 0 of 200 | 0.45 to 0.51 | 0.55 to 0.59 |
+
+The 0.25/10 um unit has a quarter of the area, so its mid-scale step spread to -1.65 to 3.46 LSB (sigma 0.96 LSB) at slow_cold, and its narrow channel moved the LSB away from 0.5 mV at both ends. Two devices in series with the same gate act as one device of their summed length, so a unit of two 0.5/10 um devices keeps the area and W/L of the 0.5/20 um unit, but it carried less current, which took the LSB to 0.43 to 0.46 mV at typical (4 samples). Each unit is now two 0.6/10 um devices in series (MU5_0A over MU5_0B and so on), and each series element of the ladder is one 0.6/10 um device, which is exactly half a unit, where it used to be two units side by side. The third row also gave an LSB of 0.50 to 0.54 mV at typical over 100 samples. The DAC has 28 devices instead of 20, because a unit needs two devices to reach 20 um of length at this area, and the series elements went from two fingers to one. M1T and M2T are now two 8 um fingers in the schematic, as they were already drawn. On the extracted layout (`signoff sim signoff/spodix.toml trim_dac --corner slow_cold,fast_hot --samples 100`, commit dab97d4) the residual row is met:
+
+| Corner | Residual (LSB) | Over 1.5 LSB | Mid-scale step (LSB), mean and sigma | Mid-scale step range (LSB) | LSB (mV) |
+|---|---|---|---|---|---|
+| slow_cold | -0.47 to 0.84 | 0 of 100 | 1.04, 0.50 | -0.21 to 2.10 | 0.47 to 0.53 |
+| fast_hot | -0.44 to 0.70 | 0 of 100 | 1.18, 0.36 | 0.26 to 1.94 | 0.55 to 0.61 |
+
 ## OTA layout
 
-The OTA core is drawn by layout/ota.tcl (`make layout`), which places the kit's own Magic generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim) and writes build/layout/ota.gds. Every device has its own guard ring, the rings of one row share a Metal1 bulk rail, and each drain, source and gate is brought to Metal3 by a via stack and to a Metal3 track in the channel beside its row on a Metal4 stub. Each net has one Metal4 trunk to the right of the rows, where the tracks end. The Miller capacitor CC is drawn in the cell (24 x 24 um) right of the trunks, with out on its Metal5 bottom plate and mid_p on its TopMetal1 top plate, and every port is labelled on its trunk. doc/ota_layout.png shows the cell (`make picture`). The rows are, from the bottom:
+The OTA core is drawn by layout/ota.tcl (`make layout`), which places the kit's own Magic generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim) and writes build/layout/ota.gds. Every device has its own guard ring, the rings of one row share a Metal1 bulk rail, and each drain, source and gate is brought to Metal3 by a via stack and to a Metal3 track in the channel beside its row on a Metal4 stub. Each net has one Metal4 trunk in the field to the right of the rows, where its tracks end. Every row is placed against that field, so a short row has short tracks, and the core's own nets (mid_p, out, mid_n, stage1, mirror, the legs, tail, inp and inn) take the trunks nearest the rows. The middle node of each DAC unit has no trunk and is joined by one track between its two stubs. The Miller capacitor CC (24 x 24 um) sits right of the field, fed from the out trunk on a Metal5 strip to its bottom plate and from the mid_p trunk through a TopVia1 and TopMetal1 to its top plate, both above every track. Every port is labelled on its trunk. doc/ota_layout.png shows the cell (`make picture`). The rows are, from the bottom:
 
 | Row | Devices |
 |---|---|
-| 1 | MTT, MTB, M7T, M7B |
-| 2 | input pair, bottom: dummy, M1B, M2B, M2B, M1B, dummy |
-| 3 | input pair, top: dummy, M1T, M2T, M2T, M1T, dummy |
-| 4 | DAC legs: dummy, MU5_0, MU4_0, MU5_1, ML3, ML2, ML1, ML0, MLH, MLT, MU5_2, MU4_1, MU5_3, dummy |
-| 5 | DAC series devices MS3 to MS0 |
-| 6 | MN0 to MN5, MP0 to MP5, MIN0 to MIN5, MNH, MPH, MINH |
-| 7 | M3, M4, M6, MIP0 to MIP5, MIPH |
+| 1 | DAC: MS3, MU5_0, MU4_0, MU5_1 |
+| 2 | DAC: MS2, ML3, ML2, ML1 |
+| 3 | DAC: MS0, MU5_2, MU4_1, MU5_3 |
+| 4 | DAC: MS1, ML0, MLH, MLT |
+| 5 | steering switches MN0, MP0 to MN5, MP5, MNH, MPH |
+| 6 | input pair, bottom: dummy, M1B, M2B, M2B, M1B, dummy |
+| 7 | input pair, top: dummy, M1T, M2T, M2T, M1T, dummy |
+| 8 | MTT, MTB, M7T, M7B, MIN0 to MIN5, MINH |
+| 9 | M3, M4, M6, MIP0 to MIP5, MIPH |
 
-The input pair is common-centroid. M1B, M2B, M1T and M2T are each drawn as two halves of half the width, in the order A B B A, and the dummies at both row ends have all four terminals on vss. The extracted netlist keeps the halves as two devices, which LVS merges as parallel devices, so the schematic keeps one device for each with its original size. Every DAC leg, the units of the MSB and bit 4 and the termination share one row of identical 0.5/20 um devices, with dummies at both ends. The units of each upper bit lie symmetrically about the centre of the row, and the ladder's own legs sit in the middle. The series devices are two fingers of the same unit.
+The input pair is common-centroid. M1B, M2B, M1T and M2T are each drawn as two halves of half the width, in the order A B B A, and the dummies at both row ends have all four terminals on vss. The extracted netlist keeps the halves as two devices, which LVS merges as parallel devices. Every DAC device is the same 0.6/10 um unit. A unit of a leg (MU5_0, ML3 and so on) is its lower device B and its upper device A side by side, with the leg on A's right-hand strip next to the trunks, and each series element is one device. The MSB and bit 4 units lie in rows 1 and 3, around the ladder's row 2, so the centroid of each upper bit falls on row 2. The termination MLT sits at the right end of row 4, next to the switches' row, so that mid_p reaches the DAC by one short track. The DAC rows have no dummies, because every device already sits in its own guard ring and a 10 um channel makes the end devices' edge effects small.
 
 The first core, with the 1/8 um ladder, was 165.6 x 136.9 um (22,662 um2), most of it the channels and the trunk field, because every track runs to the right edge. `signoff run signoff/spodix_ota.toml` on commit 27be4dd found no violation in the kit's KLayout deck and matched 48 devices and 12 ports. Magic extracted 1,177 fF of wiring capacitance in all, and the nets that the schematic's four estimates stood for were far above them:
 
@@ -100,6 +117,29 @@ The 1 kHz tone at typical gives -3.091 dB, 32.75 uA and an output offset of -0.3
 | fast_hot | 2.04 | 2.32 | 6.25 | 9.87 |
 
 Merging only the top devices still raised both currents by 3 to 7%. A single 24 um finger of M6 at 0.5 um length carries a fifth of the current of six 4 um fingers at Vsg = 0.4 V and typical, and with the larger sink current stage1 fell by 0.1 V. In unity gain on the extracted bias cell, the one-finger core drew 14.7, 16.6 and 13.6 uA against 9.15, 8.83 and 9.48 uA for the core of commit 221d59f (typical, slow_cold, fast_hot). These operating points and mirror decks were hand-written and are kept in the run folder only. The tail and sink therefore keep one finger per unit, so that their ratios to the bias cell hold, and only M6, which no mirror sets, is merged, into the fewest fingers within the fitted range. The core of commit 8b786a6 draws the same current as before within 0.01 uA, and its stage1 and offset move by 2.2 mV and 0.03 mV at most. Fewer devices in the tail and sink would need a wider unit in the bias cell and in both mirrors, which changes their sizes.
+
+**Phase-2 margin collapsed on the 387 um core.** On the filter's loop bench the unit DAC's core gave 37.1, 24.6 and 28.0 deg for OTA1, OTA2 and OTA3 in phase 2 at typical, with crossovers of 11.8 to 13.4 MHz, against 94.5, 95.3 and 96.0 deg at 5.6 MHz on the schematic and 92.7, 92.9 and 94.3 deg at about 6 MHz for the core of commit 85cae74 (`signoff sim signoff/spodix.toml loop --corner typical` on the integration branch at its merge of commit 221d59f, extracted OTA, and with `--schematic`). Copies of that run with parts of the extracted core's wiring capacitance deleted gave 95.1, 95.8 and 96.5 deg with all of it deleted, 82.7, 79.2 and 83.9 deg with only the capacitance on mid_p and mid_n deleted, and under 24 deg with only that on stage1 and mirror, or on inn, inp and out, deleted. core_phase_margin, which runs OTA3 in phase 1 only, did not see it. The Miller capacitor feeds back into mid_p, where the top device of the pair (about 30 uS at 1 uA) and the node's capacitance form a pole. In phase 2 out carries little load and the loop crosses near 6 MHz, close enough to that pole that the loop gain most likely peaked there and crossed over at twice the frequency. The 387 um DAC row had stretched every track to the trunk field, so mid_p carried 269 fF in all, with 62 fF to vss and about 35 fF each to stage1, mirror, tail, leg0 and t0_b, and each leg, which an on switch ties to a mid node, carried 100 to 140 fF. The DAC is now folded into four rows of 10 um devices, every row is placed against the trunk field, and the core's nets take the trunks nearest the rows (see the start of this section). The steering switches sit in the row below the input pair. The Miller capacitor is fed on Metal5 and TopMetal1, so that mid_p has no feed track in Metal3. From the extraction of commit dab97d4:
+
+| Figure | Core of commit 221d59f | Commit dab97d4 |
+|---|---|---|
+| Cell | 387.3 x 139.4 um (53,970 um2) | 156.5 x 168.0 um (26,294 um2) |
+| MOS devices in the extracted core | 86 | 89 |
+| Wiring capacitance | 3,302 fF | 1,019 fF |
+| mid_p, total (to vss) | 269 fF (62 fF) | 47 fF (18 fF) |
+| mid_n, total (to vss) | 152 fF (26 fF) | 29 fF (8 fF) |
+| stage1 | 228 fF | 38 fF |
+| out | 181 fF | 56 fF |
+| leg5, leg4, leg3, leg0 | 140, 134, 127, 116 fF | 28, 26, 25, 27 fF |
+
+The filter's loop bench on the extracted core (`signoff sim signoff/spodix.toml loop --corner typical,slow_cold,fast_hot`, the tree of commit dab97d4, with the OTA, gates and bias cell extracted) gives, in degrees with the crossover in MHz:
+
+| Corner | OTA1, phase 1 | OTA2, phase 1 | OTA3, phase 1 | OTA1, phase 2 | OTA2, phase 2 | OTA3, phase 2 |
+|---|---|---|---|---|---|---|
+| typical | 98.6 at 3.5 | 96.7 at 2.6 | 93.8 at 2.2 | 94.8 at 5.7 | 95.4 at 5.8 | 96.3 at 5.8 |
+| slow_cold | 92.8 at 3.4 | 89.3 at 2.5 | 95.7 at 2.4 | 80.0 at 5.0 | 81.7 at 5.3 | 83.3 at 5.3 |
+| fast_hot | 98.9 at 3.5 | 97.3 at 2.6 | 93.0 at 2.1 | 96.5 at 5.8 | 96.6 at 5.9 | 97.5 at 5.9 |
+
+The phase-2 margins at typical are within 0.3 deg of the schematic's. The lowest, 80.0 deg for OTA1 in phase 2 at slow_cold, is the quarter-size reset switch's case (see Gate and bias layouts), as before. `signoff run signoff/spodix_ota.toml -j 1` on commit dab97d4 finds no violation in the kit's KLayout deck, matches all four cells in LVS (81 devices in the OTA after parallel fingers merge), still catches the planted lvs_finger fault and ends in SIGNOFF PASS. Its core_phase_margin is 93.7 deg at 2.28 MHz at typical, 95.1 deg at 2.51 MHz at slow_cold and 92.7 deg at 2.25 MHz at fast_hot, against 90.2, 91.8 and 88.6 deg for the core of commit 8b786a6. The 1 kHz tone at typical (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit dab97d4, clock generator, comparator and kit cells from their schematics) gives -3.071 dB, 32.74 uA and an output offset of +0.24 mV, and took 325 s of CPU time.
 
 **The kit's device generators broke the KLayout deck.** The first drawn core had 260 markers in eight rules. The gate contact sat too close to the drain and source contacts of the 0.13 um devices (M1.b, M2.b, V1.b), the guard ring was within 0.3 um of the gate once the top gate contact was left out (pSD.i, pSD.j, M1.e), the Metal1 of the 0.15 and 0.3 um wide strips was under the area rule (M1.d), and the wells of neighbouring PMOS devices were 0.08 um apart (NW.b). The script now passes gate_to_polycont = 0.36 um and a guard distance of 0.4 um (0.7 um for devices under 0.5 um wide) to the generator, widens the Metal1 of narrow strips and leaves 1.8 um between PMOS devices, and the deck finds nothing.
 
