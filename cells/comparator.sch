@@ -22,15 +22,15 @@ N 160 120 160 80 {}
 N 240 120 240 80 {}
 N 360 120 360 80 {}
 N 440 120 440 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 150 0 0 {name=MD1 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 150 0 0 {name=MD1 l=10u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 150 0 1 {name=l1 sig_type=std_logic lab=vdd}
-T {diode load, long L for low gm and so little offset} -300 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 150 0 1 {name=MX1 l=12u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, long L for low gm and so little offset, at the 10 um the model covers} -300 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 150 0 1 {name=MX1 l=10u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 150 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 150 0 0 {name=MX2 l=12u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 150 0 0 {name=MX2 l=10u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 150 0 1 {name=l3 sig_type=std_logic lab=vdd}
 T {cross pair at 0.85 of the diode width, gain 18 to 21 and still no hysteresis} 500 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 150 0 1 {name=MD2 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 150 0 1 {name=MD2 l=10u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 150 0 0 {name=l4 sig_type=std_logic lab=vdd}
 N 120 150 120 190 {}
 N 120 190 160 190 {}
@@ -61,10 +61,10 @@ C {sg13g2_pr/cap_cmim.sym} 560 240 0 0 {name=CP model=cap_cmim w=18e-6 l=18e-6 m
 C {lab_pin.sym} 560 270 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 440 210 560 210 {}
 C {lab_pin.sym} 560 210 0 1 {name=l8 sig_type=std_logic lab=amp_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 300 0 0 {name=MP1 l=8u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 300 0 0 {name=MP1 l=8u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 300 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {1024 um2 each, 0.19 mV sigma for the pair, weak inversion} -300 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 1 {name=MP2 l=8u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1024 um2 each in 8 um fingers, 0.19 mV sigma for the pair, weak inversion} -300 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 1 {name=MP2 l=8u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 300 0 0 {name=l10 sig_type=std_logic lab=vss}
 N 60 300 120 300 {}
 N 480 300 560 300 {}

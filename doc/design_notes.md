@@ -299,6 +299,16 @@ Without dummies the injected charge lifts the gain by 1 dB. The input plates hol
 
 **Output read on the ADC clock's edge.** The benches read out at the falling mid-supply crossing of the ADC clock. That clock has 2 ns edges, so the ADC switch's gates start to move 1 ns before the crossing, and their kick lifts out by up to 17 mV within 0.3 ns (an 18-period copy of the trim run at typical, mismatch sample 6, schematic). Interpolation between time points then placed each reading somewhere on that slope, so every sample carried 0.3 to 3 mV of error that changed from period to period and with the time step. This made the trimmed offset look like 4.0 mV at typical with mismatch off, and at fast_hot the fitted windows were refused with standard errors of 0.6 to 1.2 mV. The output is now read 2 ns before the crossing, where it is flat. On the same waveforms of commit 3b1cd96 the settled offset with mismatch off is then 0.20 mV (typical), 0.31 mV (slow_cold) and -0.22 mV (fast_hot), the standard errors fall to 0.15 mV or less, and the two windows after done agree within 0.081 mV over the 30 runs with mismatch in CI. The earlier reading that charge on VG3 set an offset of 4 to 14 mV came from this error together with the first clock generator. With mismatch off, no corner is now above 1.5 mV, so OTA3's reset switch and Cf3 were left as they are.
 
+**The open-loop search railed every OTA under trim.** In every decision the OTA under trim ran open loop with its virtual ground shorted and reached a rail unless its residual was under about one LSB. The plates on its output carried the rail into the next period, the last decisions were biased by that memory, and the rail is where the simulator's Newton iterations ran away (design review, R20). The search is now a resistive closed loop. While OTA k is trimmed, its reset switch is open in both phases, and s_k closes a path of eleven tgate_small units from y_k to a node fb that a twelfth unit shorts to vcm, so y_k settles at vcm + 12 vos. g_k reaches fb through one more unit that carries no current. The units are identical to the short switch, because a switch scaled in W or L does not hold the ratio over the corners (R29). The three OTAs share the nine inner units of the path, and the node one unit from each output (tap, at vcm + 11 vos) is the comparator's input, so the path doubles as the multiplexer. Sharing the path and dropping the old multiplexer and sel lines cost 42 MOS devices instead of 132 for three separate paths. The trim loop sits in netlist/spodix_trim_loop.spice. The clock generator holds the plate, out and input switches open and the direct input plates on vcm through every decision, so nothing in the ladder switches while the loop settles.
+
+**Loop gain of the trim loop.** trim_gain, a DC bench of the trim loop alone with one output held 12 mV from vcm (`signoff sim signoff/spodix.toml trim_gain --corner typical,slow_cold,fast_hot`, commit 02241b9 with the short on fb, extracted tgate_small), gives G from 11.977 to 12.012 at typical, 11.561 to 12.293 at slow_cold and 11.94 to 12.06 at fast_hot over the three OTAs and both signs, and a tap gain of 10.64 to 11.25. Over 200 mismatch samples at slow_cold (`make trim-gain`, run once on the path with its shorts on each virtual ground) G spread from 7.93 to 17.34 with a sigma of 1.51, and one of the 1200 paths fell below the plan's bound of 8 (sample 125). The short switch alone sets most of that spread, because the eleven units of R_f average their mismatch. At G = 7.93 the comparator's 0.4 mV sigma still counts as 0.05 mV at the OTA input, so the bound was left as it is, and the miss stands in signoff/pending.
+
+**A new switch leaked 7 pA into each virtual ground.** With the short switch from vcm to each virtual ground and the path's last unit on g_k, the unit's open PMOS gate edge pushed about 7 pA into g_k at fast_hot, where the short switch's dummies already put 15 pA. That charge reaches the output through 1/Cf and the search cannot see it, since the loop holds g_k. The short now sits on fb, so each virtual ground loses the short's dummies and keeps only the open unit's switch side. trim_gain prints the current between the open loop and each virtual ground while the filter runs: -0.21 pA at typical, -0.03 pA at slow_cold and -6.98 pA at fast_hot (the same run), against about 15 pA from the short switch before.
+
+**Wrong decisions from the comparator's kickback on the tap.** The first closed-loop run used the old comparator on the tap, and it decided low with the tap 21 mV above vcm, so the codes ran to 0 (a 20-period copy of the trim run at typical, mismatch sample 1). The tap is driven through about 30 kOhm, and the old latch kicked its input by 60 to 113 mV. The comparator now has a preamplifier ahead of the latch (see Comparator).
+
+**Search swing.** The trim bench prints search_swing_mv, the largest distance of y1, y2 or y3 from vcm where the output is read, from reset release to done. Read at every time point, the figure was 279 mV in every run, but that was the ADC's discharged capacitor meeting y3 through the out switch at the pa edges of the settling and flush periods, a dip of about 50 ns. The loop's own levels, read where the output is read, were 61 to 111 mV at slow_cold and fast_hot (`signoff sim` of the integration tree with the first-round clock generator, slow_cold samples 1 and 2, fast_hot samples 1 to 8).
+
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at four corners outside the signed-off three: ff at 85 C and 1.08 V (ff_hot_low), ss at -40 C and 1.32 V (ss_cold_high), and the passives against the transistors, ff at 85 C and 1.32 V with wcs capacitors and resistors (ff_slow_passives) and ss at -40 C and 1.08 V with bcs ones (ss_fast_passives). clkgen, loop and tone_1k run without mismatch and trim with mismatch samples 1 and 2, and the filter's rows judge what they print. On commit d291137 (extracted OTA, the other cells from their schematics) every row was met:
