@@ -7,8 +7,8 @@ vclk clk_src 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 rclk clk_src clk 100
 
 * Control inputs from kit inverters, as the trim logic drives them
-* run falls at t_run, and ramp1 is high from t_ramp to t_ramp_end.
-vrun run_n 0 pwl(0 0 {t_run} 0 {t_run+1n} {vdd})
+* run is low from t_run to t_ramp_end, and ramp1 is high from t_ramp to t_ramp_end.
+vrun run_n 0 pwl(0 0 {t_run} 0 {t_run+1n} {vdd} {t_ramp_end} {vdd} {t_ramp_end+1n} 0)
 vramp ramp1_n 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp+1n} 0 {t_ramp_end} 0 {t_ramp_end+1n} {vdd})
 xrun run run_n vdd 0 sg13g2_inv_2
 xramp1 ramp1 ramp1_n vdd 0 sg13g2_inv_2
