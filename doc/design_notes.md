@@ -109,36 +109,54 @@ The same tone at fast_hot on commit f497046 (`--corner fast_hot`, all four cells
 
 ### Clock generator for the closed-loop search
 
-In the closed-loop search the OTA under trim keeps its reset switch open and its short switch and trim-feedback path closed in both phases, so nothing in the ladder switches during a decision. The generator therefore drives the search controls as static levels that move only in phase 2, and it was redrawn with as few devices as that job allows, because every device is evaluated at every Newton iteration of every bench. It has 123 MOS devices and 18 wire estimates, against 138 and 6 in the generator of commit 85cae74.
+In the closed-loop search the OTA under trim keeps its reset switch open and its short switch and trim-feedback path closed in both phases, so nothing in the ladder switches during a decision. The generator therefore drives the search controls as static levels that move only in phase 2. Every device is evaluated at every Newton iteration of every bench, so the generator is kept small. It has 147 MOS devices, two MIM capacitors and 20 wire estimates, against 123 MOS devices in the generator of commit 3029320 and 138 in that of commit 85cae74.
 
-clk drives the gates directly, without an input inverter. A first delay stage delays only the falling edge of clk by the advance (advanced), and a second stage delays advanced on both edges by a gap (delayed). As before, each stage switches a long device with a static gate through a minimum-length device at the rail. pa is a NAND of clk, delayed and the three sb lines, p1 a NAND of advanced, delayed and run_l, and the internal phase 2 a NOR of clk and delayed. Each phase pair comes from one node through a small inverter and an always-on pass gate, each followed by an equal output stage. For p2 the output stages are a NAND with run_l and a NOR with run_lb, so the latches still take the internal phase 2 from before that forcing. run and the three ramps pass through latches that are transparent in the internal phase 2 only. The outputs then follow this table, where run_l and rampk_l are the latched inputs.
+clk drives the gates directly, without an input inverter. A first delay stage delays only the falling edge of clk by the advance (advanced), and a second stage delays advanced on both edges by a gap (delayed). Each stage switches a long device with a static gate through a minimum-length device at the rail, and a MIM capacitor on the delay node sets the delay with it. pa is a NAND of clk, delayed and free, p1 a NAND of advanced, delayed and free, and the internal phase 2 a NOR of clk and delayed. hold is a NAND of the three sb lines, so it is high while any ramp is latched, and free is its complement. Each phase pair comes from one node through a small inverter and an always-on pass gate, each followed by an equal output stage. For p2 the output stages are a NAND with free and a NOR with hold. The reset phase (reset_phase and reset_phase_b) is taken from the same internal phase 2 through a NAND with run_f and a NOR with run_fb.
 
-| Output | While the filter runs (run_l high) | During the search (run_l low) |
+run and the three ramps pass through latches that are transparent in the internal phase 2 only, which give run_l and rampk_l. run_f is run_l one period later. A latch clocked by p1 and p1b takes run_lb in phase 1, and a second latch passes it on in the internal phase 2. The outputs then follow this table.
+
+| Output | While the filter runs | Settling or flush period (no ramp latched) | Decision of OTA k (rampk_l high) |
+|---|---|---|---|
+| pa, pab | advanced phase 1 | advanced phase 1 | off |
+| p1, p1b | phase 1 | phase 1 | off |
+| p2, p2b | phase 2 | phase 2 | on |
+| rk, rkb | phase 2 | on in both phases while run_f is low | off |
+| the other resets | phase 2 | on in both phases while run_f is low | on |
+| sk, skb | off | off | on |
+| strobe | high | low in phase 1 while run_l is low | low in phase 1 |
+
+run_f falls one period after run_l, so the first settling period after run falls still resets in phase 2 only, which the search does not mind. It rises one period after run_l, so every OTA stays in reset through one whole period in which pa, p1 and p2 run, whatever state the search was in when run rose. This is the flush period that ends a search, and it also follows a reset in the middle of a decision, where the logic raises run and drops every ramp at once (R36). Because p1 and p2 are held only while a ramp is latched, the input switches run in every settling and flush period, and the differentiating input plates no longer float through the whole search (R35).
+
+Each ramp latch writes a node that feeds a matched driver like the phases, so sk and skb move together (R24), and a weak long-channel pass gate from sk holds the node. The delay from the falling clk edge to sk takes the place of the retiming of sel (R23). The reset lines are reset_phase and reset_phase_b passed through a pass gate that sk opens, with a pull-down on rk and a pull-up on rkb. p2 no longer feeds the reset lines, so it no longer dips at the end of a decision, which cost 5% of vdd in the generator of commit 3029320.
+
+The flush latches have no reset. The logic holds run high at power-up, and both latches follow it within the first period, because the phase-1 latch opens in the first phase 1 and the phase-2 latch at the next phase 2. The operating point can leave the phase-1 latch in either state. In the clkgen bench it comes up running at typical and ff_hot_low, and in the search state at the other five corners, where the first phase 1 is then a flush with every reset on. A .ic in the schematic cannot fix this, because signoff takes only the devices of a cell.
+
+The clkgen bench drops run in the middle of a phase 1, and one period later raises ramp1 for one period, again in the middle of a phase 1. ramp1 then falls as run rises, as after a reset in the middle of a decision. The edges are timed two periods in, so that the power-up state of the flush latches cannot shift them. Besides the gaps, the advance and the skews, the bench prints these figures:
+
+| Figure | What it measures | Row |
 |---|---|---|
-| pa, pab | advanced phase 1 | as while running, but off while any rampk_l is high |
-| p1, p1b | phase 1 | off |
-| p2, p2b | phase 2 | on |
-| rk, rkb | phase 2 | on, but off while rampk_l is high |
-| sk, skb | off | on while rampk_l is high |
-| strobe | high | low in phase 1, so the comparator evaluates from the end of phase 1 |
+| control_delay_ns | falling clk edge to each edge of s1 | control_retiming, 0 to 40 ns |
+| hold_pct | how far each held line strays from its rail: the resets open in the second period, p1 and p2 in their phases in the settling period, pa and p1 off, p2 on, r1 off, s1 on and r2 on through the decision, every reset on while pa, p1 and p2 run in the flush period, and the strobe | clock_hold, 10% of vdd |
+| flush_periods | falling clk edge after run rises to the first fall of r1, in clock periods, which is 1.5 when r1 stays on for one whole period and then follows phase 2 | clock_flush, 1.45 to 1.55 |
+| rail_excursion_v | largest excursion of any generator node beyond either rail over the whole run | clock_rail_excursion, 0.3 V |
 
-Each ramp latch writes a node that feeds a matched driver like the phases, so sk and skb move together (R24), and a weak long-channel pass gate from sk holds the node. The delay from the falling clk edge to sk takes the place of the retiming of sel (R23). The reset lines are p2 and p2b passed through a pass gate that sk opens, with a pull-down on rk and a pull-up on rkb. rk therefore follows p2 while the filter runs and in the settling and flush periods, and is off while sk is on. In every NAND and NOR whose output can be held, the held input sits next to the output, so the switching inputs below it share no charge with a held line. At the end of a decision, p2 dips by about 5% of vdd while it charges rk back through the reopened pass gate. The operating point comes up in phase 2 with the latches transparent, so they hold what the logic gives at power-up (run high, ramps low).
+A control block after the run finds rail_excursion_v. Its node list holds every net of the generator, and `make unit` checks the list against build/xschem/clkgen.spice. A net that the run lacks is an ngspice error, which voids the run. The loads are those of the closed-loop ladder: five small gates and one full gate on pa, four full gates on p1, two on p2, one small gate on each reset line, and three small gates, one steering gate of 0.5/0.5 um and one inverter input on each short line. `signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot` and `signoff sim benches/crossings.toml clkgen --corner ff_hot_low,ss_cold_high,ff_slow_passives,ss_fast_passives`, both on commit 8a91a81 (schematic generator and comparator, extracted gates), give:
 
-The clkgen bench drops run in the middle of a phase 1, and one period later raises ramp1 for one period, again in the middle of a phase 1. Besides the gaps, the advance and the skews, it prints the delay from the falling clk edge to each edge of s1 (control_delay_ns) and, as hold_pct, how far each held line strays from its rail (p1 off and p2 on while run is low, every reset on in the settling period, pa and r1 off and s1 on through the decision, the strobe). The project's row clock_hold bounds that figure to 10% of vdd. The loads are those of the closed-loop ladder: five small gates and one full gate on pa, four full gates on p1, two on p2, one small gate on each reset line, and three small gates, one steering gate of 0.5/0.5 um and one inverter input on each short line. `signoff sim signoff/spodix.toml clkgen --corner typical,slow_cold,fast_hot` on commit 1dd6bbf (schematic generator and comparator, extracted gates) gives:
+| Figure | typical | slow_cold | fast_hot | ff_hot_low | ss_cold_high | ff_slow_passives | ss_fast_passives |
+|---|---|---|---|---|---|---|---|
+| Gap after phase 1 (ns) | 9.01 | 12.36 | 7.25 | 9.46 | 7.86 | 8.42 | 10.67 |
+| Gap after phase 2 (ns) | 8.01 | 10.15 | 7.21 | 8.88 | 7.07 | 8.40 | 8.73 |
+| Advance (ns) | 2.67 | 3.83 | 2.00 | 2.73 | 2.36 | 2.37 | 3.29 |
+| Skew of the 11 measured pairs (ps) | 0.6 to 21.7 | -12.1 to 30.8 | -17.3 to 19.4 | -31.4 to 28.3 | -5.1 to 20.9 | -18.5 to 23.1 | -12.1 to 32.8 |
+| Falling clk edge to s1 on and off (ns) | 13.04, 12.95 | 18.27, 18.13 | 10.23, 10.17 | 13.49, 13.40 | 11.55, 11.47 | 11.81, 11.74 | 15.98, 15.84 |
+| Worst held line (% of vdd) | 0.61 | 0.56 | 0.59 | 0.57 | 0.61 | 0.55 | 0.60 |
+| Flush (clock periods) | 1.50003 | 1.50005 | 1.50003 | 1.50003 | 1.50003 | 1.50003 | 1.50005 |
+| Largest excursion beyond a rail (V) | 0.187 | 0.201 | 0.161 | 0.147 | 0.226 | 0.161 | 0.199 |
+| pa fully off after the falling clk edge (ns) | 0.77 | 1.21 | 0.54 | 0.71 | 0.78 | 0.56 | 1.18 |
 
-| Figure | typical | slow_cold | fast_hot | Row |
-|---|---|---|---|---|
-| Gap after phase 1 (ns) | 9.41 | 10.84 | 8.96 | 5 to 20 |
-| Gap after phase 2 (ns) | 8.99 | 8.20 | 9.78 | 5 to 20 |
-| Advance (ns) | 2.32 | 3.00 | 2.10 | 1 or more |
-| Skew of the 12 measured edges (ps) | -18.5 to 23.4 | -43.0 to 40.1 | -24.0 to 23.7 | -100 to 100 |
-| Falling clk edge to s1 on and off (ns) | 13.13, 13.09 | 15.94, 15.89 | 12.04, 12.01 | 0 to 40 |
-| Worst held line (% of vdd from its rail) | 4.81 | 4.36 | 5.06 | -10 to 10 |
-| pa fully off after the falling clk edge (ns) | 0.83 | 1.28 | 0.59 | none |
+Every row is met at every corner. The largest excursions are charge kicks on stack nodes, once a decision (see Stack nodes kicked past the rails). The delay nodes themselves stay within 0.1 V of the rails. The tone and trim benches were not run with this generator, because this branch's ladder and logic do not have the closed-loop search.
 
-The same bench with the generator of commit 85cae74 shows why the generator had to change: s1 lags s1b by 151 to 443 ps, s1 follows ramp1 only in the next phase 1 (13.25 us later), and p1, pa and r1 are not held (a hand copy of the bench at the three corners, not kept). At the crossings (`signoff sim benches/crossings.toml clkgen` on commit 48968da at ff_hot_low, ss_cold_high, ff_slow_passives and ss_fast_passives) the gaps are 6.65 to 11.77 ns, the advance 1.81 to 3.02 ns, the skews -54.7 to 40.3 ps, the control delays 10.6 to 15.9 ns and the worst held line 5.16%, all inside the rows. The 1 kHz tone at typical, with the filter held running in reset, gives -3.0563 dB, 32.709 uA and an output offset of 0.339 mV (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit 052605a), against -3.0969 dB and 32.709 uA with the earlier generator (see Simulation, Tone benches hold the trim in reset). The trim bench was not run, because the ladder does not yet have the closed-loop search.
-
-`make clkgen-cpu` compares the CPU time of the two generators. It netlists the clock generator of commit 85cae74 (or CLKGEN_REFERENCE) as clkgen_reference and runs a 10-period deck of each generator with the bench's loads at typical, both at once so that they share the machine's load, in three rounds, and prints the least analysis time of each. On commit 17abc64, with other runs loading the machine, the new generator took 12.10 s and 10,070 transient iterations against 13.56 s and 10,882 iterations (ratio 0.893), and a run on commit 48968da gave 11.60 s against 13.22 s (0.877). Single rounds spread by up to 13%, while the iteration counts repeat exactly. The loads (146 MOS devices of gates, comparator and inverters) are the same in both decks, so the generator's own saving is larger than the ratio. Counting device evaluations as devices times iterations, the whole deck falls to 0.88 of the earlier one.
+`make clkgen-cpu` compares the CPU time of two generators. It netlists the clock generator of commit 85cae74 (or CLKGEN_REFERENCE) as clkgen_reference and runs a 10-period deck of each generator with the bench's loads at typical, both at once so that they share the machine's load, in three rounds, and prints the least analysis time of each. The deck now raises run again at the end of the decision. On commit 8a91a81, with other runs loading the machine, the generator took 13.47 s and 10,269 transient iterations against 12.75 s and 10,552 iterations for commit 85cae74 (ratio 1.056), and 14.07 s against 12.85 s and 11,088 iterations for the 123-device generator of commit 3029320 (`make clkgen-cpu CLKGEN_REFERENCE=3029320`, ratio 1.095). An earlier pair of runs on the same netlist gave ratios of 1.086 and 1.020, so single figures spread by several percent, while the iteration counts repeat exactly. Counting device evaluations as devices times iterations, with the 146 MOS devices of the loads in both decks, the whole deck costs 1.004 times that of commit 85cae74 and 1.009 times that of commit 3029320. The 24 devices of the flush and hold logic are thus paid for by 7% fewer iterations, most of which the delay stages save. On the earlier stimulus, which left run low, the generator of commit 3029320 took 10,070 iterations and that of commit 85cae74 10,882.
 
 **Short lines skewed by a pass gate on the load.** The first short driver took s from a small inverter and sb from an always-on pass gate, both straight on the lines, which saves two devices per OTA. A pass gate conducts poorly near mid-supply at slow_cold, so sb lagged s by up to 193 ps there, against 64 ps at typical (hand copies of the bench, not kept). Each branch now ends in an output inverter, as the phase drivers do.
 
@@ -146,7 +164,15 @@ The same bench with the generator of commit 85cae74 shows why the generator had 
 
 **Latch clocks skewed p2.** With all four latches clocked from the internal phase 2 and the small inverter's output, p2b led p2 by 109 ps at slow_cold, because the latch gates loaded one branch of the p2 driver more than the other. The latches' NMOS gates now hang on the pass-gate branch and their PMOS gates on the small inverter, and that driver's small inverter and pass gate are twice as wide as for pa, which brought the p2 skews at slow_cold to -15 and -20 ps.
 
-**Delay nodes still kick past the rails.** When a delay stage's switch turns on at the rail, its long device's channel charge changes at once in the simulator's quasi-static model, and part of it is taken from the output node. In the bench the advance node reaches -0.52 V at slow_cold and the gap node 2.10 V at fast_hot on a 1.32 V supply, against -0.67 V and 2.02 V in the generator of commit 85cae74 (node probes of hand copies of the bench at the three corners, not kept). In a real channel that charge spreads with the channel's own RC delay, so the kick is most likely an artefact of the model, but the solver still sees it. Splitting the long NMOS into two series halves pushed their middle node to 10.5 V, so each stage keeps one long device. You should look here first if a transient stops within about 15 ns of a clk edge.
+**Delay nodes kicked past the rails.** When a delay stage's switch turns on at the rail, its long device's channel charge changes at once in the simulator's quasi-static model, and part of it is taken from the delay node. In the generator of commit 3029320 the advance node reached -0.52 V at slow_cold and the gap node 2.10 V at fast_hot on a 1.32 V supply, and the trim runs that stopped did so 13 to 18 ns after rising clk edges while the gap node moved (see Simulation). The kick is about half the channel charge over the node's capacitance. For a given delay, with the device's resistance proportional to L/W, it grows with L squared and does not depend on W or on the capacitance. Each delay node now carries a MIM capacitor, 4.5 x 4.5 um (30 fF) on the advance node and 8 x 8 um (96 fF) on the gap node, and the long devices are 0.6/2 um for the advance and 0.6/2 and 0.3/4.5 um for the gap, instead of 0.6/8, 0.6/5 and 0.3/12.5 um. The delay nodes then stay within 0.1 V of the rails at all seven corners (node ranges of hand copies of the edge bench, not kept). Splitting a long NMOS into two series halves pushed their middle node to 10.5 V in the first cut, so each stage keeps one long device. Two other structures were weighed. With the switch between the long device and the node, the device's channel would stay charged and dump onto the node when the switch closes, which loses most of the delay. A hand copy with a driver, a 0.5 um rppd resistor and a MIM capacitor in each stage (60 and 100 um of resistor, 96 and 150 fF, delays not yet tuned) kept every delay node within 0.02 V with three MOS devices fewer, but took 10,191 iterations in the 10-period CPU deck (then with run held low to the end) against 9,707 for the capacitor-loaded long devices and 10,070 for the first cut, and needs 60 to 120 um of resistor, so the long devices stay. Note that a single-stage delay ramps its node for about as long as the delay. At typical the gap node takes 15.7 ns from 10% to 90% of vdd, against 13 to 14.6 ns in the first cut, and the restoring inverter makes the sharp edge. You should still look here first if a transient stops within about 15 ns of a clk edge.
+
+**Stack nodes kicked past the rails.** In the generator of commit 3029320 the held input of each NAND sat next to the output. While p1 was held, the nodes below it floated, and the channel charge of the advanced device pushed them to -0.42 V at slow_cold at every falling edge. The held inputs of pa and p1 now sit at vss. While they are held, every node above them follows the output up, and a device that turns off later only lowers a high node. The node just above the held input still takes the channel charge of that input's own device once, when a ramp is latched, and reaches -0.21 V at ss_cold_high. The NOR of the reset-phase complement has run_fb at vdd for another reason (below), and its node below run_fb reaches 0.23 V above vdd at ss_cold_high when the search starts, the largest excursion of the generator. Both stay well short of the junctions' turn-on.
+
+**Flush latch nodes kicked by the gates they drive.** With run_f and run_fb on the devices next to the outputs of the reset-phase NAND and NOR, the output swings coupled through their gate-drain capacitance into the weakly held latch nodes, which reached 0.21 V above vdd (run_f, fast_hot) and 0.24 V below vss (run_fb, ss_fast_passives). Both now drive the device at the rail, and phase2_n and phase2_pass sit next to the outputs.
+
+**Pairs skewed once the reset phase was split from p2.** With p2 and the reset phase both taken from the internal phase 2, the phase-2 driver carries twice its earlier load, and rb led r by up to 169 ps at slow_cold, and p2b led p2 by up to 103 ps. The driver's small inverter went from 0.5/1 um to 0.75/1.5 um, the NMOS of the p2 NAND from 2 to 1.6 um, and that of the reset-phase NAND from 3 to 1.35 um. The r pair is sensitive to that last width: at slow_cold its falling-edge skew is +62 ps at 1.5 um and -46 ps at 1.2 um.
+
+**A skewed flush latch could not be written.** To make the operating point come up running, the phase-1 latch was first skewed, with a 1/0.15 um inverter and a 0.3/1 um keeper NMOS against a 0.15/2 um keeper PMOS. The operating point then came up running at all seven corners, but at slow_cold the 0.3 um input pass gate held the node at 0.33 V against the keeper, so the latch never took the search state, and r1 fell half a period after run rose (flush_periods of 0.5 at slow_cold, ss_cold_high and ss_fast_passives). The latch is now sized as the run latch, and its power-up state is left to the operating point, which picks either state depending on the corner and on small changes of sizing. A .ic on the latch node fixed the state in hand decks, but signoff drops it with the rest of a cell's netlist that is not a device.
 
 ## Comparator
 
@@ -275,4 +301,4 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **Shorter trim windows.** The trim bench releases rst_n after 9.25 periods instead of 17.25 and ends 47 periods in, with the untrimmed window over the 8 periods before release and the trimmed windows over periods 2 to 11 and 4 to 11 after done. Refitted on the records of the 60-period runs (typical with mismatch off, and fast_hot samples 1, 3 and 5 without a cap), the trimmed offset moved by 0.02 mV at most against the 15-period window, the later window agreed with it within 0.02 mV, and the untrimmed offset moved by up to 0.17 mV, within its looser 0.5 mV tolerance.
 
-**Stops left after the delay-node repair.** In the .ci/run of commit 8f38fce on a clean clone, 3 of the 30 trim runs still stopped: fast_hot sample 8 at 0.272 us, in the power-up with the limiter on, and fast_hot sample 2 at 701.256 us and slow_cold sample 5 at 542.489 us, 13 and 18 ns after rising clk edges in the search. A copy of the slow_cold run that saved every node stopped at the same instant. There the gap delay node cd_s was rising through the threshold of its restoring inverter, before pa and p1 turn on, and no node of the clock generator stood more than 0.42 V past a rail; the plates f22 and f32 held about 1.0 V from OTA2's railed output of the phase before. The cause is not yet found, and the trimmed offset and trim time stand open in signoff/pending. The same run gives the untrimmed offset as -2.39 to 3.66 mV over the 27 runs that ended, against -6.19 to 2.07 mV with the earlier clock generator (the .ci/run of commit c7a27ef), and the trimmed offset as -2.00 to -0.12 mV. The two trimmed windows, now 10 and 8 periods long, agree within 0.1 mV in 25 of the 27 runs and within 0.193 mV in all, where the 15- and 7-period windows of the earlier bench agreed within 0.081 mV.
+**Stops left after the delay-node repair.** In the .ci/run of commit 8f38fce on a clean clone, 3 of the 30 trim runs still stopped: fast_hot sample 8 at 0.272 us, in the power-up with the limiter on, and fast_hot sample 2 at 701.256 us and slow_cold sample 5 at 542.489 us, 13 and 18 ns after rising clk edges in the search. A copy of the slow_cold run that saved every node stopped at the same instant. There the gap delay node cd_s was rising through the threshold of its restoring inverter, before pa and p1 turn on, and no node of the clock generator stood more than 0.42 V past a rail; the plates f22 and f32 held about 1.0 V from OTA2's railed output of the phase before. The cause is not yet found, and the trimmed offset and trim time stand open in signoff/pending. The same run gives the untrimmed offset as -2.39 to 3.66 mV over the 27 runs that ended, against -6.19 to 2.07 mV with the earlier clock generator (the .ci/run of commit c7a27ef), and the trimmed offset as -2.00 to -0.12 mV. The two trimmed windows, now 10 and 8 periods long, agree within 0.1 mV in 25 of the 27 runs and within 0.193 mV in all, where the 15- and 7-period windows of the earlier bench agreed within 0.081 mV. The generator of commit 8a91a81 keeps every node within 0.23 V of the rails and its delay nodes within 0.1 V in the clkgen bench (see Switches and clocks), but the trim runs have not been repeated with it.
