@@ -14,20 +14,11 @@ proc speed::read_text {path what} {
     return $text
 }
 
-# CPU seconds (user and system) of a run whose log ends in bash's time line "U S" and
-# a line "status N" with the exit status of signoff sim
-proc speed::cpu_seconds {path} {
-    variable number
+# Exit status of signoff sim from the last line "status N" of its log, which must be 0
+proc speed::check_status {path} {
     set lines [split [string trim [read_text $path "run log"]] \n]
     if {![regexp {^status (\d+)$} [lindex $lines end] -> status]} { error "$path does not end in the run's exit status" }
     if {$status != 0} { error "the run of $path ended with status $status" }
-    set fields [regexp -all -inline {\S+} [lindex $lines end-1]]
-    if {[llength $fields] != 2 || ![regexp $number [lindex $fields 0]] || ![regexp $number [lindex $fields 1]]} {
-        error "$path holds no line of user and system seconds before its status"
-    }
-    set seconds [expr {[lindex $fields 0] + [lindex $fields 1]}]
-    if {$seconds <= 0} { error "$path: no positive CPU time" }
-    return $seconds
 }
 
 # Analysis time that ngspice's rusage prints, in seconds
@@ -65,6 +56,14 @@ proc speed::run_log {folder} {
     lindex $found 0
 }
 
+# The same deck with rusage before the quit of its control block, unless it has it
+proc speed::with_rusage {text} {
+    if {[regexp -line {^rusage$} $text]} { return $text }
+    set count [regsub -all -line {^quit$} $text "rusage\nquit" text]
+    if {$count != 1} { error "the deck has $count quit lines, not one" }
+    return $text
+}
+
 proc speed::run {args} {
     puts "+ [join $args]"
     if {[catch {exec {*}$args >@ stdout 2>@ stderr} message]} { error "[lindex $args 0] failed: $message" }
@@ -80,6 +79,13 @@ proc speed::prepare_reference {root hash} {
     file mkdir [file dirname $tree]
     run git -C $root worktree add --detach $tree $hash
     run make -C $tree
+
+    # Have the reference's trim deck print its CPU time
+    set deck [file join $tree benches trim.sp]
+    set text [with_rusage [read_text $deck "trim deck"]]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
     return $tree
 }
 
@@ -94,23 +100,27 @@ proc speed::main {arguments} {
     set trees [list $root [prepare_reference $root $hash]]
     set periods [lmap tree $trees {slice_periods [file join $tree benches trim.sp]}]
 
-    # Start both runs together, so that both see the same load
+    # Start both runs together, so that both see the same load; signoff runs two
+    # samples at least, and sample 1 is timed
     set pids {}
     foreach tree $trees name {current reference} {
         set log [file join $root build speed $name.log]
-        set command "TIMEFORMAT='%U %S'; time signoff sim signoff/spodix.toml trim --corner $corner --samples 1 --out '[file join $root build speed $name]'"
-        puts "simulate the trim bench at $corner, mismatch sample 1, in $tree"
+        set command "signoff sim signoff/spodix.toml trim --corner $corner --samples 2 -j 2 --out '[file join $root build speed $name]'"
+        puts "simulate the trim bench at $corner, mismatch samples 1 and 2, in $tree"
         lappend pids [exec bash -c "cd '$tree' && { $command ; echo \"status \$?\" ; } > '$log' 2>&1" &]
     }
     foreach pid $pids {
         catch {exec bash -c "while kill -0 $pid 2>/dev/null; do sleep 10; done"}
     }
-    set seconds [lmap name {current reference} {cpu_seconds [file join $root build speed $name.log]}]
+    set seconds {}
+    foreach name {current reference} {
+        check_status [file join $root build speed $name.log]
+        lappend seconds [analysis_seconds [run_log [file join $root build speed $name spec trim ${corner}_sample_1]]]
+    }
 
     lassign $seconds current reference
     lassign $periods current_periods reference_periods
-    puts "trim bench at $corner, mismatch sample 1, run side by side in the current tree and at $hash,"
-    puts "CPU time of each signoff sim with its children"
+    puts "trim bench at $corner, mismatch sample 1, run side by side in the current tree and at $hash"
     puts [format "cpu_s = %.6g" $current]
     puts [format "cpu_s_per_period = %.6g" [expr {$current / $current_periods}]]
     puts [format "reference_cpu_s = %.6g" $reference]

@@ -203,11 +203,14 @@ check_error "recovery refuses a missing file" {measure::recovery_figures [file j
 # Trim run speed from the logs of make speed
 source [file join $root scripts speed.tcl]
 set logs [file join $here cases]
-check "CPU time of a known log" {abs([speed::cpu_seconds [file join $logs speed_cpu.log]] - 154.0) < 1e-9}
+check "status of a run that passed" {[catch {speed::check_status [file join $logs speed_passed.log]}] == 0}
+check_error "speed refuses a failed run" {speed::check_status [file join $logs speed_failed.log]} "*ended with status 1*"
+check_error "speed refuses a log without a status" {speed::check_status [file join $here cases garbled.dat]} "*exit status*"
+check_error "speed refuses a missing log" {speed::check_status [file join $logs none.log]} "*no run log*"
+check "rusage before quit" {[speed::with_rusage "run\nquit\n"] eq "run\nrusage\nquit\n"}
+check "rusage kept once" {[speed::with_rusage "run\nrusage\nquit\n"] eq "run\nrusage\nquit\n"}
+check_error "rusage refuses a deck without quit" {speed::with_rusage "run\n"} "*0 quit lines*"
+check_error "speed refuses a run log without its analysis time" {speed::analysis_seconds [file join $logs speed_stopped.log]} "*0 lines of total analysis time*"
 check "periods of the trim deck" {[speed::slice_periods [file join $root benches trim.sp]] == 47}
-check_error "speed refuses a failed run" {speed::cpu_seconds [file join $logs speed_failed.log]} "*ended with status 1*"
-check_error "speed refuses a garbled time line" {speed::cpu_seconds [file join $logs speed_garbled.log]} "*no line of user and system seconds*"
-check_error "speed refuses a log without a status" {speed::cpu_seconds [file join $here cases garbled.dat]} "*exit status*"
-check_error "speed refuses a missing log" {speed::cpu_seconds [file join $logs none.log]} "*no run log*"
 check_error "speed refuses a deck without tstop" {speed::slice_periods [file join $root benches harness.spice]} "*no tstop*"
 
