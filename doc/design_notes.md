@@ -406,4 +406,10 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **Shorter trim windows.** The trim bench releases rst_n after 9.25 periods instead of 17.25 and ends 47 periods in, with the untrimmed window over the 8 periods before release and the trimmed windows over periods 2 to 11 and 4 to 11 after done. Refitted on the records of the 60-period runs (typical with mismatch off, and fast_hot samples 1, 3 and 5 without a cap), the trimmed offset moved by 0.02 mV at most against the 15-period window, the later window agreed with it within 0.02 mV, and the untrimmed offset moved by up to 0.17 mV, within its looser 0.5 mV tolerance.
 
-**Stops left after the delay-node repair.** In the .ci/run of commit 8f38fce on a clean clone, 3 of the 30 trim runs still stopped: fast_hot sample 8 at 0.272 us, in the power-up with the limiter on, and fast_hot sample 2 at 701.256 us and slow_cold sample 5 at 542.489 us, 13 and 18 ns after rising clk edges in the search. A copy of the slow_cold run that saved every node stopped at the same instant. There the gap delay node cd_s was rising through the threshold of its restoring inverter, before pa and p1 turn on, and no node of the clock generator stood more than 0.42 V past a rail; the plates f22 and f32 held about 1.0 V from OTA2's railed output of the phase before. The cause is not yet found, and the trimmed offset and trim time stand open in signoff/pending. The same run gives the untrimmed offset as -2.39 to 3.66 mV over the 27 runs that ended, against -6.19 to 2.07 mV with the earlier clock generator (the .ci/run of commit c7a27ef), and the trimmed offset as -2.00 to -0.12 mV. The two trimmed windows, now 10 and 8 periods long, agree within 0.1 mV in 25 of the 27 runs and within 0.193 mV in all, where the 15- and 7-period windows of the earlier bench agreed within 0.081 mV. The generator of commit 8a91a81 keeps every node within 0.23 V of the rails and its delay nodes within 0.1 V in the clkgen bench (see Switches and clocks), but the trim runs have not been repeated with it.
+**Stops left after the delay-node repair.** In the .ci/run of commit 8f38fce on a clean clone, 3 of the 30 trim runs still stopped: fast_hot sample 8 at 0.272 us, in the power-up with the limiter on, and fast_hot sample 2 at 701.256 us and slow_cold sample 5 at 542.489 us, 13 and 18 ns after rising clk edges in the search. A copy of the slow_cold run that saved every node stopped at the same instant. There the gap delay node cd_s was rising through the threshold of its restoring inverter, before pa and p1 turn on, and no node of the clock generator stood more than 0.42 V past a rail; the plates f22 and f32 held about 1.0 V from OTA2's railed output of the phase before. The cause is not yet found, and the trimmed offset and trim time stand open in signoff/pending. The same run gives the untrimmed offset as -2.39 to 3.66 mV over the 27 runs that ended, against -6.19 to 2.07 mV with the earlier clock generator (the .ci/run of commit c7a27ef), and the trimmed offset as -2.00 to -0.12 mV. The two trimmed windows, now 10 and 8 periods long, agree within 0.1 mV in 25 of the 27 runs and within 0.193 mV in all, where the 15- and 7-period windows of the earlier bench agreed within 0.081 mV. The generator of commit 8a91a81 keeps every node within 0.23 V of the rails and its delay nodes within 0.1 V in the clkgen bench (see Switches and clocks).
+
+**The power-up stop was the comparator's latch leaving its operating point.** The fast_hot sample 8 run of that CI stops again at 0.272 us when its deck is copied with the step limiter and run by itself (a copy of `signoff sim` of commit 85cae74's trim bench at fast_hot, stopped at 1 us). Its record shows the comparator's StrongARM outputs and set-reset latch still between the rails at the operating point and resolving slowly through the first 0.3 us, while every other node had settled, and the stop falls inside that regeneration. The strobe is held high while the filter runs, so the latch is meant to keep one static decision, but the operating point had found its balanced state. The new comparator's latch is parked by a small PMOS from outp to vss while en is low, so that the operating point has one solution, with q low. With it, fast_hot samples 1 to 8 and slow_cold samples 1 to 5 of the trim bench, which include the three runs that stopped, ran to their end (`signoff sim signoff/spodix.toml trim` of the integration tree, the closed-loop search with the first- and second-round clock generators). The run was not repeated without the park device, so what each change contributed is not separated.
+
+**A control latch flipped at a rising clk edge.** In fast_hot sample 6 of the first integration run (the first-round clock generator), the run latch changed state 0.1 ns after the rising clk edge at 6.5 periods, while rst_n was low and the logic held run high. p1 then stopped and the untrimmed offset's window was refused. The latch node carried the gates of the two 2 um p2 gating devices, whose drains switch at that edge, against a 0.15/1 um keeper. The second-round generator drives those gates from the latch's inverter, and the same run with it kept run high throughout (fast_hot samples 1 to 6).
+
+**xtrtol = 7 with the closed-loop search.** With no OTA near a rail, the trim bench at slow_cold (samples 1 and 2, the integration tree with the first-round clock generator, run side by side) took 208 and 216 s of analysis time at xtrtol = 7 against 262 and 285 s at xtrtol = 3, found the same codes, and read trimmed offsets 0.03 to 0.04 mV apart (-1.539 and -1.310 mV against -1.507 and -1.272 mV). Every configuration now runs at xtrtol = 7; the runs that stopped at 7 before did so with an OTA railed in the search.
