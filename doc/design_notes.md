@@ -410,6 +410,6 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **The power-up stop was the comparator's latch leaving its operating point.** The fast_hot sample 8 run of that CI stops again at 0.272 us when its deck is copied with the step limiter and run by itself (a copy of `signoff sim` of commit 85cae74's trim bench at fast_hot, stopped at 1 us). Its record shows the comparator's StrongARM outputs and set-reset latch still between the rails at the operating point and resolving slowly through the first 0.3 us, while every other node had settled, and the stop falls inside that regeneration. The strobe is held high while the filter runs, so the latch is meant to keep one static decision, but the operating point had found its balanced state. The new comparator's latch is parked by a small PMOS from outp to vss while en is low, so that the operating point has one solution, with q low. With it, fast_hot samples 1 to 8 and slow_cold samples 1 to 5 of the trim bench, which include the three runs that stopped, ran to their end (`signoff sim signoff/spodix.toml trim` of the integration tree, the closed-loop search with the first- and second-round clock generators). The run was not repeated without the park device, so what each change contributed is not separated.
 
-**A control latch flipped at a rising clk edge.** In fast_hot sample 6 of the first integration run (the first-round clock generator), the run latch changed state 0.1 ns after the rising clk edge at 6.5 periods, while rst_n was low and the logic held run high. p1 then stopped and the untrimmed offset's window was refused. The latch node carried the gates of the two 2 um p2 gating devices, whose drains switch at that edge, against a 0.15/1 um keeper. The second-round generator drives those gates from the latch's inverter, and the same run with it kept run high throughout (fast_hot samples 1 to 6).
+**A control latch flipped at a rising clk edge.** In fast_hot sample 6 of the first integration run (the first-round clock generator), the run latch changed state 0.1 ns after the rising clk edge at 6.5 periods, while rst_n was low and the logic held run high. p1 then stopped and the untrimmed offset's window was refused. The latch node carried the gates of the two 2 um p2 gating devices, whose drains switch at that edge, against a 0.15/1 um keeper. In the second-round generator the latch node carries only its inverter and keeper, and with it the same six runs (fast_hot samples 1 to 6) fitted every window.
 
 **xtrtol = 7 with the closed-loop search.** With no OTA near a rail, the trim bench at slow_cold (samples 1 and 2, the integration tree with the first-round clock generator, run side by side) took 208 and 216 s of analysis time at xtrtol = 7 against 262 and 285 s at xtrtol = 3, found the same codes, and read trimmed offsets 0.03 to 0.04 mV apart (-1.539 and -1.310 mV against -1.507 and -1.272 mV). Every configuration now runs at xtrtol = 7; the runs that stopped at 7 before did so with an OTA railed in the search.
