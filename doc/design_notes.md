@@ -131,7 +131,7 @@ Merging only the top devices still raised both currents by 3 to 7%. A single 24 
 | out | 181 fF | 56 fF |
 | leg5, leg4, leg3, leg0 | 140, 134, 127, 116 fF | 28, 26, 25, 27 fF |
 
-The filter's loop bench on the extracted core (`signoff sim signoff/spodix.toml loop --corner typical,slow_cold,fast_hot`, the tree of commit dab97d4, with the OTA, gates and bias cell extracted) gives, in degrees with the crossover in MHz:
+The filter's loop bench on the extracted core (`signoff sim signoff/spodix.toml loop --corner typical,slow_cold,fast_hot`, with the OTA, gates and bias cell extracted, the same figures to 0.1 deg on the tree of commit dab97d4 and on commit 8d59e94) gives, in degrees with the crossover in MHz:
 
 | Corner | OTA1, phase 1 | OTA2, phase 1 | OTA3, phase 1 | OTA1, phase 2 | OTA2, phase 2 | OTA3, phase 2 |
 |---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ The filter's loop bench on the extracted core (`signoff sim signoff/spodix.toml 
 | slow_cold | 92.8 at 3.4 | 89.3 at 2.5 | 95.7 at 2.4 | 80.0 at 5.0 | 81.7 at 5.3 | 83.3 at 5.3 |
 | fast_hot | 98.9 at 3.5 | 97.3 at 2.6 | 93.0 at 2.1 | 96.5 at 5.8 | 96.6 at 5.9 | 97.5 at 5.9 |
 
-The phase-2 margins at typical are within 0.3 deg of the schematic's. The lowest, 80.0 deg for OTA1 in phase 2 at slow_cold, is the quarter-size reset switch's case (see Gate and bias layouts), as before. `signoff run signoff/spodix_ota.toml -j 1` on commit dab97d4 finds no violation in the kit's KLayout deck, matches all four cells in LVS (81 devices in the OTA after parallel fingers merge), still catches the planted lvs_finger fault and ends in SIGNOFF PASS. Its core_phase_margin is 93.7 deg at 2.28 MHz at typical, 95.1 deg at 2.51 MHz at slow_cold and 92.7 deg at 2.25 MHz at fast_hot, against 90.2, 91.8 and 88.6 deg for the core of commit 8b786a6. The 1 kHz tone at typical (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit dab97d4, clock generator, comparator and kit cells from their schematics) gives -3.071 dB, 32.74 uA and an output offset of +0.24 mV, and took 325 s of CPU time.
+The phase-2 margins at typical are within 0.3 deg of the schematic's. The lowest, 80.0 deg for OTA1 in phase 2 at slow_cold, is the quarter-size reset switch's case (see Gate and bias layouts), as before. `signoff run signoff/spodix_ota.toml -j 1` on commit dab97d4 finds no violation in the kit's KLayout deck, matches all four cells in LVS (81 devices in the OTA after parallel fingers merge), still catches the planted lvs_finger fault and ends in SIGNOFF PASS. Its core_phase_margin is 93.7 deg at 2.28 MHz at typical, 95.1 deg at 2.51 MHz at slow_cold and 92.7 deg at 2.25 MHz at fast_hot, against 90.2, 91.8 and 88.6 deg for the core of commit 8b786a6. The 1 kHz tone at typical (`signoff sim signoff/spodix.toml tone_1k --corner typical`, commit dab97d4, clock generator, comparator and kit cells from their schematics) gives -3.071 dB, 32.74 uA and an output offset of +0.24 mV, and took 325 s of CPU time. On commit 8d59e94, with the later clock generator merged, it gives -3.090 dB, 32.75 uA and -0.20 mV.
 
 **The kit's device generators broke the KLayout deck.** The first drawn core had 260 markers in eight rules. The gate contact sat too close to the drain and source contacts of the 0.13 um devices (M1.b, M2.b, V1.b), the guard ring was within 0.3 um of the gate once the top gate contact was left out (pSD.i, pSD.j, M1.e), the Metal1 of the 0.15 and 0.3 um wide strips was under the area rule (M1.d), and the wells of neighbouring PMOS devices were 0.08 um apart (NW.b). The script now passes gate_to_polycont = 0.36 um and a guard distance of 0.4 um (0.7 um for devices under 0.5 um wide) to the generator, widens the Metal1 of narrow strips and leaves 1.8 um between PMOS devices, and the deck finds nothing.
 
