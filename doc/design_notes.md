@@ -256,7 +256,7 @@ A control block after the run finds rail_excursion_v. Its node list holds every 
 | Largest excursion beyond a rail (V) | 0.187 | 0.201 | 0.161 | 0.147 | 0.226 | 0.161 | 0.199 |
 | pa fully off after the falling clk edge (ns) | 0.77 | 1.21 | 0.54 | 0.71 | 0.78 | 0.56 | 1.18 |
 
-Every row is met at every corner. The largest excursions are charge kicks on stack nodes, once a decision (see Stack nodes kicked past the rails). The delay nodes themselves stay within 0.1 V of the rails. The tone and trim benches were not run with this generator, because this branch's ladder and logic do not have the closed-loop search.
+Every row is met at every corner. The largest excursions are charge kicks on stack nodes, once a decision (see Stack nodes kicked past the rails). The delay nodes themselves stay within 0.1 V of the rails. With the closed-loop search in the ladder, tone_1k at typical gives -3.089 dB and 32.76 uA, and the reset bench -0.51 mV (`signoff sim signoff/spodix.toml reset tone_1k clkgen --corner typical` on commit 01d082b).
 
 `make clkgen-cpu` compares the CPU time of two generators. It netlists the clock generator of commit 85cae74 (or CLKGEN_REFERENCE) as clkgen_reference and runs a 10-period deck of each generator with the bench's loads at typical, both at once so that they share the machine's load, in three rounds, and prints the least analysis time of each. The deck now raises run again at the end of the decision. On commit 8a91a81, with other runs loading the machine, the generator took 13.47 s and 10,269 transient iterations against 12.75 s and 10,552 iterations for commit 85cae74 (ratio 1.056), and 14.07 s against 12.85 s and 11,088 iterations for the 123-device generator of commit 3029320 (`make clkgen-cpu CLKGEN_REFERENCE=3029320`, ratio 1.095). An earlier pair of runs on the same netlist gave ratios of 1.086 and 1.020, so single figures spread by several percent, while the iteration counts repeat exactly. Counting device evaluations as devices times iterations, with the 146 MOS devices of the loads in both decks, the whole deck costs 1.004 times that of commit 85cae74 and 1.009 times that of commit 3029320. The 24 devices of the flush and hold logic are thus paid for by 7% fewer iterations, most of which the delay stages save. On the earlier stimulus, which left run low, the generator of commit 3029320 took 10,070 iterations and that of commit 85cae74 10,882.
 
@@ -390,13 +390,13 @@ Without dummies the injected charge lifts the gain by 1 dB. The input plates hol
 
 **The open-loop search railed every OTA under trim.** In every decision the OTA under trim ran open loop with its virtual ground shorted and reached a rail unless its residual was under about one LSB. The plates on its output carried the rail into the next period, the last decisions were biased by that memory, and the rail is where the simulator's Newton iterations ran away (design review, R20). The search is now a resistive closed loop. While OTA k is trimmed, its reset switch is open in both phases, and s_k closes a path of eleven tgate_small units from y_k to a node fb that a twelfth unit shorts to vcm, so y_k settles at vcm + 12 vos. g_k reaches fb through one more unit that carries no current. The units are identical to the short switch, because a switch scaled in W or L does not hold the ratio over the corners (R29). The three OTAs share the nine inner units of the path, and the node one unit from each output (tap, at vcm + 11 vos) is the comparator's input, so the path doubles as the multiplexer. Sharing the path and dropping the old multiplexer and sel lines cost 42 MOS devices instead of 132 for three separate paths. The trim loop sits in netlist/spodix_trim_loop.spice. The clock generator holds the plate, out and input switches open and the direct input plates on vcm through every decision, so nothing in the ladder switches while the loop settles.
 
-**Loop gain of the trim loop.** trim_gain, a DC bench of the trim loop alone with one output held 12 mV from vcm (`signoff sim signoff/spodix.toml trim_gain --corner typical,slow_cold,fast_hot`, commit 02241b9 with the short on fb, extracted tgate_small), gives G from 11.977 to 12.012 at typical, 11.561 to 12.293 at slow_cold and 11.94 to 12.06 at fast_hot over the three OTAs and both signs, and a tap gain of 10.64 to 11.25. Over 200 mismatch samples at slow_cold (`make trim-gain`, run once on the path with its shorts on each virtual ground) G spread from 7.93 to 17.34 with a sigma of 1.51, and one of the 1200 paths fell below the plan's bound of 8 (sample 125). The short switch alone sets most of that spread, because the eleven units of R_f average their mismatch. At G = 7.93 the comparator's 0.4 mV sigma still counts as 0.05 mV at the OTA input, so the bound was left as it is, and the miss stands in signoff/pending.
+**Loop gain of the trim loop.** trim_gain, a DC bench of the trim loop alone with one output held 12 mV from vcm (`signoff sim signoff/spodix.toml trim_gain --corner typical,slow_cold,fast_hot`, commit e81d067, extracted tgate_small), gives G from 11.977 to 12.012 at typical, 11.561 to 12.293 at slow_cold and 11.94 to 12.06 at fast_hot over the three OTAs and both signs, and a tap gain of 10.64 to 11.25. Over 200 mismatch samples at slow_cold (`make trim-gain` on commit 11685f1) G spread from 7.62 to 17.51 with a sigma of 1.59, and two of the 1200 paths fell below the plan's bound of 8 (7.62 in sample 97 and 7.91 in sample 113), with the tap gain from 7.05 to 16.17. The short switch alone sets most of that spread, because the eleven units of R_f average their mismatch. With the tap gain at 7.05 the comparator's 0.36 mV sigma still counts as 0.05 mV at the OTA input, so the bound was left as it is, and the miss stands in signoff/pending. A short of four units in a square would halve its spread for twelve more MOS devices.
 
 **A new switch leaked 7 pA into each virtual ground.** With the short switch from vcm to each virtual ground and the path's last unit on g_k, the unit's open PMOS gate edge pushed about 7 pA into g_k at fast_hot, where the short switch's dummies already put 15 pA. That charge reaches the output through 1/Cf and the search cannot see it, since the loop holds g_k. The short now sits on fb, so each virtual ground loses the short's dummies and keeps only the open unit's switch side. trim_gain prints the current between the open loop and each virtual ground while the filter runs: -0.21 pA at typical, -0.03 pA at slow_cold and -6.98 pA at fast_hot (the same run), against about 15 pA from the short switch before.
 
 **Wrong decisions from the comparator's kickback on the tap.** The first closed-loop run used the old comparator on the tap, and it decided low with the tap 21 mV above vcm, so the codes ran to 0 (a 20-period copy of the trim run at typical, mismatch sample 1). The tap is driven through about 30 kOhm, and the old latch kicked its input by 60 to 113 mV. The comparator now has a preamplifier ahead of the latch (see Comparator).
 
-**Search swing.** The trim bench prints search_swing_mv, the largest distance of y1, y2 or y3 from vcm where the output is read, from reset release to done. Read at every time point, the figure was 279 mV in every run, but that was the ADC's discharged capacitor meeting y3 through the out switch at the pa edges of the settling and flush periods, a dip of about 50 ns. The loop's own levels, read where the output is read, were 61 to 111 mV at slow_cold and fast_hot (`signoff sim` of the integration tree with the first-round clock generator, slow_cold samples 1 and 2, fast_hot samples 1 to 8).
+**Search swing.** The trim bench prints search_swing_mv, the largest distance of y1, y2 or y3 from vcm where the output is read, from reset release to done. Read at every time point, the figure was 279 mV in every run, but that was the ADC's discharged capacitor meeting y3 through the out switch at the pa edges of the settling and flush periods, a dip of about 50 ns. The loop's own levels, read where the output is read, were 61 to 84 mV at slow_cold (samples 1 and 2, `signoff sim` of commit d874e88) and 82 to 111 mV at fast_hot (samples 1 to 8, commit d694945), both with the first-round clock generator.
 
 ## Crossings
 
@@ -471,8 +471,8 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 
 **Stops left after the delay-node repair.** In the .ci/run of commit 8f38fce on a clean clone, 3 of the 30 trim runs still stopped: fast_hot sample 8 at 0.272 us, in the power-up with the limiter on, and fast_hot sample 2 at 701.256 us and slow_cold sample 5 at 542.489 us, 13 and 18 ns after rising clk edges in the search. A copy of the slow_cold run that saved every node stopped at the same instant. There the gap delay node cd_s was rising through the threshold of its restoring inverter, before pa and p1 turn on, and no node of the clock generator stood more than 0.42 V past a rail; the plates f22 and f32 held about 1.0 V from OTA2's railed output of the phase before. The cause is not yet found, and the trimmed offset and trim time stand open in signoff/pending. The same run gives the untrimmed offset as -2.39 to 3.66 mV over the 27 runs that ended, against -6.19 to 2.07 mV with the earlier clock generator (the .ci/run of commit c7a27ef), and the trimmed offset as -2.00 to -0.12 mV. The two trimmed windows, now 10 and 8 periods long, agree within 0.1 mV in 25 of the 27 runs and within 0.193 mV in all, where the 15- and 7-period windows of the earlier bench agreed within 0.081 mV. The generator of commit 8a91a81 keeps every node within 0.23 V of the rails and its delay nodes within 0.1 V in the clkgen bench (see Switches and clocks).
 
-**The power-up stop was the comparator's latch leaving its operating point.** The fast_hot sample 8 run of that CI stops again at 0.272 us when its deck is copied with the step limiter and run by itself (a copy of `signoff sim` of commit 85cae74's trim bench at fast_hot, stopped at 1 us). Its record shows the comparator's StrongARM outputs and set-reset latch still between the rails at the operating point and resolving slowly through the first 0.3 us, while every other node had settled, and the stop falls inside that regeneration. The strobe is held high while the filter runs, so the latch is meant to keep one static decision, but the operating point had found its balanced state. The new comparator's latch is parked by a small PMOS from outp to vss while en is low, so that the operating point has one solution, with q low. With it, fast_hot samples 1 to 8 and slow_cold samples 1 to 5 of the trim bench, which include the three runs that stopped, ran to their end (`signoff sim signoff/spodix.toml trim` of the integration tree, the closed-loop search with the first- and second-round clock generators). The run was not repeated without the park device, so what each change contributed is not separated.
+**The power-up stop was the comparator's latch leaving its operating point.** The fast_hot sample 8 run of that CI stops again at 0.272 us when its deck is copied with the step limiter and run by itself (a copy of `signoff sim` of commit 85cae74's trim bench at fast_hot, stopped at 1 us). Its record shows the comparator's StrongARM outputs and set-reset latch still between the rails at the operating point and resolving slowly through the first 0.3 us, while every other node had settled, and the stop falls inside that regeneration. The strobe is held high while the filter runs, so the latch is meant to keep one static decision, but the operating point had found its balanced state. The new comparator's latch is parked by a small PMOS from outp to vss while en is low, so that the operating point has one solution, with q low. With it, fast_hot samples 1 to 8 and slow_cold samples 1 to 5 of the trim bench, which include the three runs that stopped, ran to their end (`signoff sim signoff/spodix.toml trim`, fast_hot samples 1 to 8 on commit d694945 with the first-round clock generator, and fast_hot samples 1 to 6 and slow_cold samples 1 to 5 on commit 01d082b with the second-round one). The run was not repeated without the park device, so what each change contributed is not separated.
 
 **A control latch flipped at a rising clk edge.** In fast_hot sample 6 of the first integration run (the first-round clock generator), the run latch changed state 0.1 ns after the rising clk edge at 6.5 periods, while rst_n was low and the logic held run high. p1 then stopped and the untrimmed offset's window was refused. The latch node carried the gates of the two 2 um p2 gating devices, whose drains switch at that edge, against a 0.15/1 um keeper. In the second-round generator the latch node carries only its inverter and keeper, and with it the same six runs (fast_hot samples 1 to 6) fitted every window.
 
-**xtrtol = 7 with the closed-loop search.** With no OTA near a rail, the trim bench at slow_cold (samples 1 and 2, the integration tree with the first-round clock generator, run side by side) took 208 and 216 s of analysis time at xtrtol = 7 against 262 and 285 s at xtrtol = 3, found the same codes, and read trimmed offsets 0.03 to 0.04 mV apart (-1.539 and -1.310 mV against -1.507 and -1.272 mV). Every configuration now runs at xtrtol = 7; the runs that stopped at 7 before did so with an OTA railed in the search.
+**xtrtol = 7 with the closed-loop search.** With no OTA near a rail, the trim bench at slow_cold (samples 1 and 2 of commit d874e88, run side by side) took 208 and 216 s of analysis time at xtrtol = 7 against 262 and 285 s at xtrtol = 3, found the same codes, and read trimmed offsets 0.03 to 0.04 mV apart (-1.539 and -1.310 mV against -1.507 and -1.272 mV). Every configuration now runs at xtrtol = 7; the runs that stopped at 7 before did so with an OTA railed in the search.
