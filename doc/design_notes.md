@@ -278,7 +278,7 @@ Every row is met at every corner. The largest excursions are charge kicks on sta
 
 ## Comparator
 
-The comparator is a preamplifier ahead of the StrongARM latch and the set-reset latch of the first design. The search reads the OTA under trim at vcm + 11 vos on the tap of its trim-feedback chain, so the comparator's own offset counts divided by G, and the plan allows it 0.5 mV sigma input-referred. The preamplifier's gain divides the latch's offset, and its outputs, not the tap, take the latch's kickback. The preamplifier runs only while en is high. While the filter runs, en is low, its tail is cut, and the latch holds its last decision with clk high.
+The comparator is a preamplifier ahead of the StrongARM latch and the set-reset latch of the first design. The search reads the OTA under trim at vcm + 11 vos on the tap of its trim-feedback chain, so the comparator's own offset counts divided by G, and the plan allows it 0.5 mV sigma input-referred. The preamplifier's gain divides the latch's offset, and its outputs, not the tap, take the latch's kickback. The preamplifier runs only while en is high. While the filter runs, en is low, its tail is cut, and the latch holds q low with clk high, parked by a small PMOS from outp to vss (see Simulation, The power-up stop).
 
 | Port | Use |
 |---|---|
@@ -294,11 +294,12 @@ The devices were sized as follows:
 
 | Devices | Size (W/L, um) | Reason |
 |---|---|---|
-| MP1, MP2, input pair | 128/8, 8 fingers | 1024 um2 each, so the pair alone gives about 0.19 mV sigma with the kit's 3.9 mV um, in weak inversion at 0.5 uA a side |
+| MP1, MP2, input pair | 128/8, 16 fingers | 1024 um2 each, so the pair alone gives about 0.19 mV sigma with the kit's 3.9 mV um, in weak inversion at 0.5 uA a side, in fingers of 8 um, the widest the model covers |
 | MTT over MTB, tail | 8/1 over 2/2 | one bias unit on vb, 1 uA |
 | MEN | 1/0.13 | cuts the tail while en is low |
-| MD1, MD2, diode loads | 4/12 | long and narrow, so the loads' gm and mismatch stay small, while their Vsg still leaves the outputs at 0.54 V at slow_cold |
-| MX1, MX2, cross-coupled loads | 3.4/12 | return 0.85 of the diode current as positive feedback, for a gain of 18 to 21 without hysteresis |
+| MD1, MD2, diode loads | 3.4/10 | long and narrow, so the loads' gm and mismatch stay small, while their Vsg still leaves the outputs at 0.54 V at slow_cold, at the 10 um length the model covers |
+| MX1, MX2, cross-coupled loads | 2.9/10 | return 0.85 of the diode current as positive feedback, for a gain of 18 to 21 without hysteresis |
+| MPK | 0.5/0.13 PMOS | pulls outp to vss while en is low, so that the latch has one operating point |
 | CN, CP | 18 x 18 cap_cmim | 0.5 pF on each output takes the latch's kick, and the outputs still settle within a few us |
 | M1, M2, latch pair | 8/1 | half the area of the first design, to halve the charge that it kicks back |
 | other latch and output devices | as in the first design | |
@@ -323,6 +324,8 @@ The row cmp_threshold holds every value to -2 to 2 mV over 30 mismatch samples a
 | cmp_idd_off_na | 8.7 | 3.7 to 4.5 | 113 to 130 |
 
 The row was met. The means are 0.05 mV at slow_cold and 0.08 mV at fast_hot. In the two fast_hot samples whose sweeps differ, the threshold lies within a few uV of a step of the sweep, so a trace of history moves it by one step. The current with en low is leakage of the latch and logic devices, because in a deck of the comparator alone it stays at 123 to 130 nA at fast_hot whether MEN is 1/0.13, 1/0.5 or 0.5/1 um. A run takes about 9 CPU seconds of ngspice (8.8 s for the typical run), and the 60 mismatch runs took 618 CPU seconds with signoff's own work.
+
+The loads were first 4/12 and 3.4/12 um and the input pair had 8 fingers of 16 um, outside the kit's model range of L = 0.13 to 10 um and W = 0.15 to 10 um a finger. With the loads at 3.4/10 and 2.9/10 um, the pair in 16 fingers and the park device added, the same command (commit 11685f1) gives cmp_threshold_mv of -0.41 to 0.68 mV at slow_cold and -0.61 to 0.61 mV at fast_hot, sigmas of 0.29 and 0.36 mV, a kick at the strobe of -0.88 to -0.80 mV and -2.33 to -2.24 mV, and 0.88 to 1.34 uA with en high.
 
 **Offset of 0.48 mV sigma at fast_hot.** With a 64/8 um input pair and the cross-coupled loads at 0.7 and then 0.8 of the diode width, the bench gave 0.56 and then 0.48 mV sigma at fast_hot (28 and 29 samples, `signoff sim` of the working tree). The latch's share was larger than its input pair suggested. In hand copies of the bench (not kept), mismatch on the latch alone gave 0.28 mV at fast_hot (30 samples), mismatch on M3 to M6 alone 0.29 mV (20 samples) and on the latch pair alone 0.15 mV (30 samples). Four times the area for M3 to M6 brought that part only to 0.25 mV. The cross-coupled loads now return 0.85 of the diode current and the input pair is 128/8 um, which gives 0.37 mV.
 
