@@ -28,6 +28,7 @@ xwout out vss cparasitic C=20f
 * Comparator on the trim loop's tap, its preamplifier powered in the search only
 xrunn runn run vdd vss sg13g2_inv_1
 xcmp vdd vss tap vcm strobe cmp runn vb1 comparator
+xwstrobe strobe vss cparasitic C=20f
 
 * vcm decoupling, 2 pF
 xcvcm vcm vss cap_cmim w=36.5u l=36.5u m=1

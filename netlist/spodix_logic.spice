@@ -4,12 +4,16 @@
 + a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 done
 
 * input receivers
-* Kit inverters square up the inputs and load the drivers like real gates, and
-* digital inverters restore the polarity. One threshold on the bridges, because
+* Kit inverters square up the inputs and load the drivers like real gates, with
+* wire estimates for the logic's input pins, and digital inverters restore the
+* polarity. One threshold on the bridges, because
 * a 0 -> U -> 1 step would give the RTL two clock edges.
 xin_clk   clk_n   clk   vdd vss sg13g2_inv_1
 xin_rst_n rst_n_n rst_n vdd vss sg13g2_inv_1
 xin_cmp   cmp_n   cmp   vdd vss sg13g2_inv_1
+xwclk_n   clk_n   vss cparasitic C=5f
+xwrst_n_n rst_n_n vss cparasitic C=5f
+xwcmp_n   cmp_n   vss cparasitic C=5f
 ain [clk_n rst_n_n cmp_n] [d_clk_n d_rst_n_n d_cmp_n] receiver
 .model receiver adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 ainv_clk d_clk_n d_clk inverter

@@ -105,7 +105,7 @@ proc speed::main {arguments} {
     set pids {}
     foreach tree $trees name {current reference} {
         set log [file join $root build speed $name.log]
-        set command "signoff sim signoff/spodix.toml trim --corner $corner --samples 2 -j 2 --out '[file join $root build speed $name]'"
+        set command "signoff sim signoff/spodix.toml trim --corner $corner --samples 2 -j 2 --out '[file join $root build speed runs $name]'"
         puts "simulate the trim bench at $corner, mismatch samples 1 and 2, in $tree"
         lappend pids [exec bash -c "cd '$tree' && { $command ; echo \"status \$?\" ; } > '$log' 2>&1" &]
     }
@@ -115,7 +115,7 @@ proc speed::main {arguments} {
     set seconds {}
     foreach name {current reference} {
         check_status [file join $root build speed $name.log]
-        lappend seconds [analysis_seconds [run_log [file join $root build speed $name spec trim ${corner}_sample_1]]]
+        lappend seconds [analysis_seconds [run_log [file join $root build speed runs $name spec trim ${corner}_sample_1]]]
     }
 
     lassign $seconds current reference
