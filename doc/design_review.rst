@@ -113,4 +113,92 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - Gaps of about 10 ns from gate delays, and run, ramp and sel launched on the falling edge and retimed by latches that are transparent in phase 2.
      - clkgen at every corner (the .ci/run of commit 8f38fce on a clean clone, with the repaired delay inverters): gaps of 7.77 to 16.78 ns, and a run change in the middle of phase 1 reaching the resets 12.5 to 12.9 ns after the next falling clk edge (7.00 to 15.58 ns and 10.8 to 12.4 ns with the earlier inverters, the .ci/run of commit c7a27ef). At the crossings the smallest gap was 5.10 ns with the earlier inverters (ss at -40 C and 1.32 V, ``make crossings`` of commit d291137); the crossings have not been run with the repaired ones. The trim bench's output 1 period after done is printed as out_after_done_mv.
 
+   * - R20
+     - The open-loop search ran every OTA under trim into a rail, its plates carried the rail into the next period, and the simulator stopped near it. The step limiter it needed cost about 1000 time points a search period.
+     - Serious
+     - A resistive closed loop. The OTA under trim keeps its reset open, and eleven tgate_small units run from its output to a node shorted to vcm by a twelfth, so its output sits at vcm + 12 vos. The plate, out and input switches stay open through every decision. The step limiter is gone.
+     - {R20}
+   * - R21
+     - The latch's kickback drove the multiplexed input down by 60 to 113 mV at every strobe and spoilt one decision.
+     - Serious
+     - A preamplifier (128/8 um pair, gain 18 to 21, 0.5 pF on each output) ahead of the latch, powered only in the search. The multiplexer is the first unit of each trim feedback path, and the comparator reads its tap.
+     - comparator, tap at 11 vos through the chain (``signoff sim signoff/spodix.toml comparator --corner slow_cold,fast_hot --samples 30``, commit 11685f1): the tap moves by -0.88 to -0.80 mV (slow_cold) and -2.33 to -2.24 mV (fast_hot) at the strobe, against 60 to 113 mV.
+   * - R22
+     - The MOS ladder DAC's mid-scale step had about 1.1 LSB sigma of DNL, and the drain effect of its weak-inversion legs added a built-in error of 1.2 to 1.6 LSB.
+     - Serious
+     - The two upper bits are unit elements, and every leg and series element is built of one 0.6/10 um unit (two in series for a leg), all within the model's range.
+     - trim_dac on the extracted core (commit dab97d4): mid-scale step 1.04 LSB mean and 0.50 sigma at slow_cold, 1.18 and 0.36 at fast_hot, 100 samples each.
+   * - R23
+     - sel was not retimed and would move before the strobe from synthesised flops.
+     - Minor
+     - sel is gone. The multiplexer is driven by s_k, which leaves a latch transparent only in phase 2.
+     - clkgen, delay from the falling clk edge to s1 (control_delay_ns, {R23}).
+   * - R24
+     - s lagged sb by one inverter.
+     - Minor
+     - s and sb come from one node through a matched driver, as the phases.
+     - clkgen, skew of s1/s1b on both edges within the clock_skew row ({R24}).
+   * - R25
+     - The README's output window is narrower than the circuit, and out floats in phase 2.
+     - Minor
+     - Not built yet. The README now says that out floats in the decision periods of the search and in phase 2.
+     - Not run yet.
+   * - R26
+     - The crossings predate the repaired clock generator and the closed-loop search.
+     - Minor
+     - Not rerun yet.
+     - ``make crossings`` has not been run on the present circuit. The clock generator alone met every clkgen row at the four crossings (``signoff sim benches/crossings.toml clkgen``, commit 8a91a81): gaps of 7.07 to 10.67 ns, advance of 2.36 ns or more.
+   * - R27
+     - The gain rows run at mid-scale codes.
+     - Minor
+     - Not stated beside the gain rows yet.
+     - None.
+   * - R28
+     - Divided by G, a 1.4 mV sigma comparator left 12% of parts above the OTA3 budget at fast_hot, and the search rounds one way.
+     - Moderate
+     - The preamplifier of R21, and a half-LSB leg of the DAC that is on only while its OTA is trimmed, which centres the residual.
+     - comparator over 30 samples (commit 11685f1): thresholds of -0.41 to 0.68 mV (slow_cold) and -0.61 to 0.61 mV (fast_hot) at the tap, sigmas of 0.29 and 0.36 mV, so 0.03 mV sigma at the OTA input.
+   * - R29
+     - A trim feedback switch scaled in W or L gave G of 3 to 9 over the corners.
+     - Serious
+     - Eleven units identical to the short switch from each output to the shorted node.
+     - trim_gain at the three corners (commit e81d067): G of 11.56 to 12.29 near the null. Over 200 mismatch samples at slow_cold (``make trim-gain``, commit 11685f1): 7.62 to 17.51, two of 1200 paths under 8, listed in signoff/pending.
+   * - R30
+     - No practical DAC holds every step within 0.5 to 1.5 LSB, and the search's residual exceeded 1.5 LSB in 1 to 2% of parts.
+     - Moderate
+     - The search's final residual is bounded instead, with the half-LSB shift and the unit DAC of R22. One more step after the search was tried and made the residual larger.
+     - trim_residual over 100 samples each on the extracted core (commit dab97d4): -0.47 to 0.84 LSB at slow_cold and -0.44 to 0.70 LSB at fast_hot. With the half leg on the first ladder, 6 of 100 fast_hot samples were above 1.5 LSB.
+   * - R31
+     - The tone fit reads the 1 kHz gain 0.055 dB high at fast_hot.
+     - Moderate
+     - Not built yet.
+     - Not run yet.
+   * - R32
+     - A reset during the search raised run at once, while the OTA under trim sat at its rail, and skipped the flush period.
+     - Minor
+     - The clock generator holds every OTA in reset for one full period after run rises, whatever state run rises from, and the logic raises run one period before done. No OTA reaches a rail in the closed loop.
+     - reset, rst_n low in phase 1 of an OTA2 decision: {R32}. clkgen prints the flush as 1.5 periods from the rising clk edge after run rises to the first reset opening (clock_flush).
+   * - R33
+     - The second harmonic rises to -52 dBc at fast_hot.
+     - Minor
+     - Not built yet.
+     - Not run yet.
+   * - R34
+     - The switched unit on each virtual ground in the first trim-loop proposal leaked 7 pA into it at fast_hot, against the short switch's 15 pA already there, which the search cannot see.
+     - Serious
+     - The short sits on the shared node fb, so each virtual ground sees one open unit's switch side and no dummy of the trim loop.
+     - trim_gain prints the current between the open loop and each virtual ground (commit e81d067): -0.21 pA (typical), -0.03 pA (slow_cold), -6.98 pA (fast_hot). Trimmed offsets at fast_hot over 10 samples: {R34}.
+   * - R35
+     - With p1 held off for the whole search, the two differentiating input plates floated for 22 periods and drifted by 122 mV at fast_hot.
+     - Minor
+     - p1 is held off and p2 held on only while a ramp is latched, as pa is, so the input switches run in the settling and flush periods.
+     - clkgen prints p1 and p2 held only through ramp1's decision. Trim at fast_hot over 10 samples: {R35}.
+   * - R36
+     - The claim that the frozen plates make a reset in the search as clean as a flush did not hold, because plates of trimmed OTAs keep samples taken with trimmed codes.
+     - Minor
+     - The flush of R32 in the clock generator.
+     - As R32.
+
 The parts of R1 and R2 that belong to the model (sweeps of OTA gain, gain-bandwidth and mismatch for the chosen set) are not yet run, because the model is not built yet.
+
+The closed-loop search of R20 was built in a form that departs from the plan's words in four points: one feedback path shared by the three OTAs whose tap is the comparator's input, every plate switch held open through a decision, the controls of each OTA, and the handling of a reset in the search. That form was given, with the specification, the plan and the project, to one more reviewer who had no part in it, and who worked by reading, hand calculation, a model of the ideal charge equations and small decks on the kit's models. R34 to R36 are that reviewer's findings. The same reading found sound the loop gain near the null (G of 11.56 to 12.29 at the three corners), the trim loop's stability with Cf, the tap's load and the chain (88 to 99 degrees at 0.40 to 0.44 MHz), the coupling between OTAs through the open units, and the order of the control changes in phase 2.

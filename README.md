@@ -74,10 +74,10 @@ make test    # build, unit tests, then signoff run on every configuration in sig
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols: ota, tgate, tgate_small, clkgen, comparator, bias |
 | layout/ | Magic Tcl scripts of the drawn cells (ota, tgate, tgate_small, bias), their shared procedures and the picture script |
-| netlist/ | SPICE levels above the leaves: ladder, capacitor set (generated), top, trim logic wrapper |
+| netlist/ | SPICE levels above the leaves: ladder, capacitor set (generated), trim loop, top, trim logic wrapper |
 | rtl/ | trim sequencer and its d_cosim wrapper |
-| scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl), the sampled-output measurements (measure.tcl), the comparator's threshold measurement (comparator.tcl) and the speed comparisons |
+| scripts/ | ladder derivation (ladder.tcl, ladder_fit.tcl), the sampled-output measurements (measure.tcl), the comparator's threshold measurement (comparator.tcl), the clock bench's node list (clkgen_nodes.tcl) and the speed comparisons (speed.tcl, clkgen_cpu.tcl) |
 | benches/ | ngspice decks, their Tcl post-processing and the trim DAC residual bench |
 | signoff/ | sign-off configurations (the filter, and the drawn OTA core), the locked limits and the pending list |
-| tests/ | unit tests of the measurements and the ladder derivation, test inputs and planted faults |
+| tests/ | unit tests of the measurements, the ladder derivation and the trim logic, test inputs and planted faults |
 | doc/ | design notes and the design review |
