@@ -102,16 +102,13 @@ proc speed::main {arguments} {
 
     # Start both runs together, so that both see the same load; signoff runs two
     # samples at least, and sample 1 is timed
-    set pids {}
+    set commands {}
     foreach tree $trees name {current reference} {
         set log [file join $root build speed $name.log]
-        set command "signoff sim signoff/spodix.toml trim --corner $corner --samples 2 -j 2 --out '[file join $root build speed runs $name]'"
         puts "simulate the trim bench at $corner, mismatch samples 1 and 2, in $tree"
-        lappend pids [exec bash -c "cd '$tree' && { $command ; echo \"status \$?\" ; } > '$log' 2>&1" &]
+        append commands "( cd '$tree' && signoff sim signoff/spodix.toml trim --corner $corner --samples 2 -j 2 --out '[file join $root build speed runs $name]' > '$log' 2>&1 ; echo \"status \$?\" >> '$log' ) & "
     }
-    foreach pid $pids {
-        catch {exec bash -c "while kill -0 $pid 2>/dev/null; do sleep 10; done"}
-    }
+    exec bash -c "$commands wait"
     set seconds {}
     foreach name {current reference} {
         check_status [file join $root build speed $name.log]
