@@ -31,6 +31,13 @@ xadcs out adc adc_on adc_onb vdd 0 tgate
 xadcd 0 adc adc_onb adc_on vdd 0 tgate
 xcadc adc 0 cap_cmim w=36.5u l=36.5u m=1
 
+* Start the clock generator's flush latch in the running state
+* Its phase-1 latch holds at the operating point, where clk is low, and both of
+* its states solve the DC equations, so Newton's method can fail between them
+* (slow_cold, mismatch sample 2 of the trim bench). The first phase 1 rewrites it
+* from run in any case.
+.nodeset v(xdut.xclkgen.run_p1b)=0
+
 * Start the floating plates at vcm
 * The operating point leaves a plate that hangs between a capacitor and an open
 * switch at whatever its leakage gives, and the filter then rings for some 40

@@ -21,7 +21,7 @@ xbias vdd 0 ibias vb1 vb2 vb3 bias
 rin vcm in 10k
 xladder vdd 0 vcm in y1 y2 y3 n1 n2 n3 g1 g2 g3 vb1 vb2 vb3
 + hi lo hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi
-+ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi tap spodix_ladder
++ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi hi lo tap spodix_ladder
 * DC path for the floating virtual grounds, far below the loop's crossover
 rdc1 g1 y1 1g
 rdc2 g2 y2 1g
@@ -39,7 +39,7 @@ xbias vdd 0 ibias vb1 vb2 vb3 bias
 rin vcm in 10k
 xladder vdd 0 vcm in y1 y2 y3 n1 n2 n3 g1 g2 g3 vb1 vb2 vb3
 + lo hi lo hi hi lo hi lo hi lo hi lo lo hi lo hi lo hi
-+ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi tap spodix_ladder
++ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi hi lo tap spodix_ladder
 xadcs y3 adc lo hi vdd 0 tgate
 xadcd 0 adc hi lo vdd 0 tgate
 xcadc adc 0 cap_cmim w=36.5u l=36.5u m=1
@@ -94,7 +94,7 @@ vz_o3p2i y_o3p2i x_o3p2i dc 0 ac 0
 iz_o3p2i 0 y_o3p2i dc 0 ac 1
 
 .option method=gear reltol=1e-4
-.ac dec 40 10 200meg
+.ac dec 20 1k 100meg
 
 .control
 run

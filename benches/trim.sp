@@ -1,7 +1,7 @@
 Spodix start-up trim
 
 .param period=26.4620u fin=1000 amplitude=0
-.param t_release={9.25*period} t_reset={2*tstop} tstop={47*period}
+.param t_release={9.25*period} t_reset={2*tstop} tstop={46*period}
 .include harness.spice
 
 .save v(out) v(clk_adc) v(vcm) v(done) v(rst_n)

@@ -13,20 +13,20 @@ vup up 0 {vdd/2 + 12m}
 vdown down 0 {vdd/2 - 12m}
 
 * OTA1, OTA2 and OTA3 trimmed, output above vcm
-xu1 vdd 0 vcm up vcm vcm gu1 vcm vcm vdd 0 0 vdd 0 vdd tapu1 spodix_trim_loop
-xu2 vdd 0 vcm vcm up vcm vcm gu2 vcm 0 vdd vdd 0 0 vdd tapu2 spodix_trim_loop
-xu3 vdd 0 vcm vcm vcm up vcm vcm gu3 0 vdd 0 vdd vdd 0 tapu3 spodix_trim_loop
+xu1 vdd 0 vcm up vcm vcm gu1 vcm vcm vdd 0 0 vdd 0 vdd 0 vdd tapu1 spodix_trim_loop
+xu2 vdd 0 vcm vcm up vcm vcm gu2 vcm 0 vdd vdd 0 0 vdd 0 vdd tapu2 spodix_trim_loop
+xu3 vdd 0 vcm vcm vcm up vcm vcm gu3 0 vdd 0 vdd vdd 0 0 vdd tapu3 spodix_trim_loop
 
 * The same, output below vcm
-xd1 vdd 0 vcm down vcm vcm gd1 vcm vcm vdd 0 0 vdd 0 vdd tapd1 spodix_trim_loop
-xd2 vdd 0 vcm vcm down vcm vcm gd2 vcm 0 vdd vdd 0 0 vdd tapd2 spodix_trim_loop
-xd3 vdd 0 vcm vcm vcm down vcm vcm gd3 0 vdd 0 vdd vdd 0 tapd3 spodix_trim_loop
+xd1 vdd 0 vcm down vcm vcm gd1 vcm vcm vdd 0 0 vdd 0 vdd 0 vdd tapd1 spodix_trim_loop
+xd2 vdd 0 vcm vcm down vcm vcm gd2 vcm 0 vdd vdd 0 0 vdd 0 vdd tapd2 spodix_trim_loop
+xd3 vdd 0 vcm vcm vcm down vcm vcm gd3 0 vdd 0 vdd vdd 0 0 vdd tapd3 spodix_trim_loop
 
 * Filter running: no OTA trimmed, virtual grounds held at vcm through ammeters
 vleak1 vcm gl1 0
 vleak2 vcm gl2 0
 vleak3 vcm gl3 0
-xl vdd 0 vcm vcm vcm vcm gl1 gl2 gl3 0 vdd 0 vdd 0 vdd tapl spodix_trim_loop
+xl vdd 0 vcm vcm vcm vcm gl1 gl2 gl3 0 vdd 0 vdd 0 vdd vdd 0 tapl spodix_trim_loop
 
 .op
 

@@ -11,7 +11,7 @@
 * top ties n1..n3 to g1..g3.
 .subckt spodix_ladder vdd vss vcm in y1 y2 y3 n1 n2 n3 g1 g2 g3 vb1 vb2 vb3
 + pa pab p1 p1b p2 p2b r1 r1b r2 r2b r3 r3b s1 s1b s2 s2b s3 s3b
-+ a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 tap
++ a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 idle trimming tap
 
 * Switches that sample an OTA output onto a floating plate open first, on the
 * advanced phase pa. The input switches open about 3 ns later on p1, so that
@@ -40,7 +40,7 @@ xrst2 y2 g2 r2 r2b vdd vss tgate_small
 xrst3 y3 g3 r3 r3b vdd vss tgate_small
 
 * Trim loop: virtual-ground shorts and the feedback paths
-xtrim vdd vss vcm y1 y2 y3 g1 g2 g3 s1 s1b s2 s2b s3 s3b tap spodix_trim_loop
+xtrim vdd vss vcm y1 y2 y3 g1 g2 g3 s1 s1b s2 s2b s3 s3b idle trimming tap spodix_trim_loop
 
 * OTA1: self-loop, y2 direct, input differentiating
 xcs11 g1 f11 cap_cmim w={cs11_w} l={cs11_l} m=1

@@ -8,9 +8,10 @@
 * g_k reaches fb through one more unit that carries no DC current. The short sits
 * on fb rather than on each virtual ground, and every unit turns its dummy side (b)
 * away from y_k and g_k, so that no dummy leaks onto a virtual ground.
-* While no OTA is trimmed, tap and fb are parked on vcm, so that the chain cannot
-* float towards a rail and leak into the virtual grounds through the open units.
-.subckt spodix_trim_loop vdd vss vcm y1 y2 y3 g1 g2 g3 s1 s1b s2 s2b s3 s3b tap
+* While no OTA is trimmed (idle high, trimming low), tap and fb are parked on vcm,
+* so that the chain cannot float towards a rail and leak into the virtual grounds
+* through the open units.
+.subckt spodix_trim_loop vdd vss vcm y1 y2 y3 g1 g2 g3 s1 s1b s2 s2b s3 s3b idle trimming tap
 
 * Output side of each feedback path, also the comparator's input multiplexer
 xty1 y1 tap s1 s1b vdd vss tgate_small
@@ -39,8 +40,6 @@ xtg3 g3 fb s3 s3b vdd vss tgate_small
 
 * Park while no OTA is trimmed
 xpark vcm tap idle trimming vdd vss tgate_small
-xidle idle s1 s2 s3 vdd vss sg13g2_nor3_1
-xtrimming trimming idle vdd vss sg13g2_inv_1
 
 * Wire loads: the tap runs to the comparator
 xwtap tap vss cparasitic C=20f

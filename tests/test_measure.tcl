@@ -211,6 +211,6 @@ check "rusage before quit" {[speed::with_rusage "run\nquit\n"] eq "run\nrusage\n
 check "rusage kept once" {[speed::with_rusage "run\nrusage\nquit\n"] eq "run\nrusage\nquit\n"}
 check_error "rusage refuses a deck without quit" {speed::with_rusage "run\n"} "*0 quit lines*"
 check_error "speed refuses a run log without its analysis time" {speed::analysis_seconds [file join $logs speed_stopped.log]} "*0 lines of total analysis time*"
-check "periods of the trim deck" {[speed::slice_periods [file join $root benches trim.sp]] == 47}
+check "periods of the trim deck" {[speed::slice_periods [file join $root benches trim.sp]] == 46}
 check_error "speed refuses a deck without tstop" {speed::slice_periods [file join $root benches harness.spice]} "*no tstop*"
 

@@ -479,3 +479,7 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 **A control latch flipped at a rising clk edge.** In fast_hot sample 6 of the first integration run (the first-round clock generator), the run latch changed state 0.1 ns after the rising clk edge at 6.5 periods, while rst_n was low and the logic held run high. p1 then stopped and the untrimmed offset's window was refused. The latch node carried the gates of the two 2 um p2 gating devices, whose drains switch at that edge, against a 0.15/1 um keeper. In the second-round generator the latch node carries only its inverter and keeper, and with it the same six runs (fast_hot samples 1 to 6) fitted every window.
 
 **xtrtol = 7 with the closed-loop search.** With no OTA near a rail, the trim bench at slow_cold (samples 1 and 2 of commit d874e88, run side by side) took 208 and 216 s of analysis time at xtrtol = 7 against 262 and 285 s at xtrtol = 3, found the same codes, and read trimmed offsets 0.03 to 0.04 mV apart (-1.539 and -1.310 mV against -1.507 and -1.272 mV). Every configuration now runs at xtrtol = 7; the runs that stopped at 7 before did so with an OTA railed in the search.
+
+**The operating point failed with the flush latch.** In the .ci/run of commit d7a87b8 on a clean clone, the trim run at slow_cold, mismatch sample 2, stopped at its initial time point: gmin and source stepping failed, and so did ngspice's transient fallback. The clock generator's phase-1 flush latch holds at the operating point, where clk is low, and both of its states solve the DC equations. The harness now gives it a .nodeset in the running state, which the first phase 1 rewrites from run in any case, and a copy of that run's deck with the .nodeset converged and ran. The loop bench at slow_cold still reaches its operating point only by the transient fallback, which signoff notes; its margins did not move.
+
+**Kit cells in the trim loop made the loop bench schematic.** The NOR3 and inverter that drive the park and short switches were first placed inside the trim loop, so the ladder held kit standard cells from their SPICE netlists, and signoff judged phase_margin on the schematic in the .ci/run of commit d7a87b8. They now sit in the top, and the loop bench drives idle and trimming from its held levels, so its ladder holds extracted cells only.
