@@ -40,7 +40,8 @@ proc trim_dac::deck {header netlist vdd walk} {
 
     # Tighten reltol, because at the configuration's 1e-3 an operating point of out
     # may settle anywhere within about 0.6 mV, an LSB, and then depends on its path.
-    lappend lines "" ".control" "set num_threads=1" "option reltol=1e-6" "let high = $vdd"
+    # 1e-5 leaves some 6 uV, a hundredth of an LSB.
+    lappend lines "" ".control" "set num_threads=1" "option reltol=1e-5" "let high = $vdd"
 
     # Set the code in shell variable code
     set apply {}
