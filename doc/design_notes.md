@@ -483,3 +483,23 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 **The operating point failed with the flush latch.** In the .ci/run of commit d7a87b8 on a clean clone, the trim run at slow_cold, mismatch sample 2, stopped at its initial time point: gmin and source stepping failed, and so did ngspice's transient fallback. The clock generator's phase-1 flush latch holds at the operating point, where clk is low, and both of its states solve the DC equations. The harness now gives it a .nodeset in the running state, which the first phase 1 rewrites from run in any case, and a copy of that run's deck with the .nodeset converged and ran. The loop bench at slow_cold still reaches its operating point only by the transient fallback, which signoff notes; its margins did not move.
 
 **Kit cells in the trim loop made the loop bench schematic.** The NOR3 and inverter that drive the park and short switches were first placed inside the trim loop, so the ladder held kit standard cells from their SPICE netlists, and signoff judged phase_margin on the schematic in the .ci/run of commit d7a87b8. They now sit in the top, and the loop bench drives idle and trimming from its held levels, so its ladder holds extracted cells only.
+
+**Stops left with the closed-loop search.** The .ci/run of commit d455e50 on a clean clone stopped one of its 30 trim runs, typical sample 6, at 476.329 us, 13.25 ns after the falling clk edge of period 18, while OTA1 was under trim ('timestep too small', cause unrecorded). A copy of that run's deck stops at the same instant every time. A copy that saved every node from 470 us shows the gap delay's restoring inverter pulling delayed from 1.10 to 0.70 V, and phase2_pass starting to rise, while the steps doubled from 11 to 528 ps; the next step failed and the retries shrank to 1.25e-18 s. No node stood past a rail. This matches the mechanism found under the debugger for the open-loop stops (above): the kit's PSP model has no Newton limiting, and ngspice's interface to compiled models starts every retry from the last, diverged iterate, so once an iterate runs away no shorter step converges. Copies of the deck, five run side by side on the 8 cores (working tree after commit d455e50), each changing one thing:
+
+| Change | Result | Analysis time |
+|---|---|---|
+| none (xtrtol 7) | stops at 476.329 us | 136 s to the stop |
+| chgtol = 1e-15 | runs to the end | 426 s |
+| 20 fF on advanced and delayed | runs to the end | 277 s |
+| the same and 20 fF on the three gating nodes they drive | runs to the end | 261 s |
+| 20 fF on advanced and delayed, xtrtol 3 (which alone stops at 648.32 us, a rising edge) | runs to the end | 358 s |
+
+Earlier single runs of the same deck gave xtrtol 5 to the end in 276 s, reltol 5e-4 at xtrtol 7 in 375 s and at xtrtol 3 in 434 s. The two 20 fF loads looked the cheapest, so the trim bench was run with them over its 10 samples at typical (`signoff sim signoff/spodix.toml trim --corner typical`, working tree with the loads): sample 1 stopped at 846.798 us, 14 ns after the falling edge of period 32, in the same place in the clock generator, and the 10 runs took 2,543 s of user time. A single run that passes a known stop therefore shows little, because any change reshuffles every run's steps. The loads were taken out again. The trim bench now sets xtrtol = 5 in its .control block (a later .option line does not override the configuration's), which runs the known stop through; its stop rate over many runs is not known, and the .ci/run of the commit that made the change is the first count.
+
+**Trim DAC bench at reltol 1e-5.** The trim DAC bench solved its twelve operating points at reltol 1e-6. At 1e-5 one run (slow_cold, mismatch sample 1, a copy of its deck) printed the same eleven readings to all six digits and took 4.7 s of user time instead of 6.5 s; ngspice's start takes 0.5 s of either. 1e-5 leaves some 6 uV of an operating point's spread, a hundredth of an LSB.
+
+**The untrimmed window is fitted apart.** In the .ci/run of commit d455e50 the untrimmed window of fast_hot sample 10 was refused (a level uncertain by 0.632 mV against its 0.5 mV tolerance), and the refusal voided the run's trimmed figures too. The trim bench now fits that window on its own; a refused fit prints 'offset_before_mv not measured' with its reason, which leaves the stretch row unmeasured at that corner, and the trimmed figures of the run stand. The same record then gives a trimmed offset of -0.1305 mV.
+
+**Shorter trimmed windows were not taken.** Refitted on the 29 records of that .ci/run, trimmed windows of 8 periods (from done + 1, + 2 or + 3) moved the trimmed offset by up to 0.23 mV against the 10-period window (typical sample 10: -1.291 mV from done + 1 against -1.061 mV) and their standard errors reached 0.10 mV, against 0.06 mV at most, for a saving of one or two of the 46 periods. Windows of 6 periods are refused by the fit, which needs 8 samples for three modes. The windows stay as they are.
+
+**Operating point of the loop bench.** The loop bench's twelve copies of the ladder reach their operating point at slow_cold only by ngspice's transient fallback, after gmin and source stepping fail; that run took 286 s of user time in a copy of its deck. A .nodeset of every copy's y1 to y3, vcm and in at vdd/2 made it slower (400 s) and was dropped. A run with `.option optran` to go to the transient fallback at once was stopped before it ended, so its saving is not known.
