@@ -117,7 +117,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The open-loop search ran every OTA under trim into a rail, its plates carried the rail into the next period, and the simulator stopped near it. The step limiter it needed cost about 1000 time points a search period.
      - Serious
      - A resistive closed loop. The OTA under trim keeps its reset open, and eleven tgate_small units run from its output to a node shorted to vcm by a twelfth, so its output sits at vcm + 12 vos. The plate, out and input switches stay open through every decision. The step limiter is gone.
-     - {R20}
+     - trim at the three corners over 10 mismatch samples each (the .ci/run of commit d455e50 on a clean clone): no OTA reaches a rail, and search_swing reads 66.7 to 113.7 mV against the 350 mV bound. 29 of the 30 runs ended; typical sample 6 stopped at 476.329 us, 13 ns after a clk edge, where the clock generator's gap delay restores its edge, with no node past a rail. That stop and the rows it leaves open stand in signoff/pending (design notes, Simulation). The step limiter is gone.
    * - R21
      - The latch's kickback drove the multiplexed input down by 60 to 113 mV at every strobe and spoilt one decision.
      - Serious
@@ -187,12 +187,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The switched unit on each virtual ground in the first trim-loop proposal leaked 7 pA into it at fast_hot, against the short switch's 15 pA already there, which the search cannot see.
      - Serious
      - The short sits on the shared node fb, so each virtual ground sees one open unit's switch side and no dummy of the trim loop.
-     - trim_gain prints the current between the open loop and each virtual ground (commit e81d067): -0.21 pA (typical), -0.03 pA (slow_cold), -6.98 pA (fast_hot). Trimmed offsets at fast_hot over 10 samples: {R34}.
+     - trim_gain prints the current between the open loop and each virtual ground (commit e81d067): -0.21 pA (typical), -0.03 pA (slow_cold), -6.98 pA (fast_hot). Trimmed offsets at fast_hot over 10 samples: -1.32 to -0.14 mV over the 9 fast_hot runs whose windows were fitted in the .ci/run of commit d455e50; the tenth, refitted with the untrimmed window apart, gives -0.13 mV.
    * - R35
      - With p1 held off for the whole search, the two differentiating input plates floated for 22 periods and drifted by 122 mV at fast_hot.
      - Minor
      - p1 is held off and p2 held on only while a ramp is latched, as pa is, so the input switches run in the settling and flush periods.
-     - clkgen prints p1 and p2 held only through ramp1's decision. Trim at fast_hot over 10 samples: {R35}.
+     - clkgen prints p1 and p2 held only through ramp1's decision. Trim at fast_hot over 10 samples: all 10 fast_hot runs of the .ci/run of commit d455e50 ran to their end and fitted their trimmed windows, -1.32 to -0.13 mV (sample 10 refitted as above).
    * - R36
      - The claim that the frozen plates make a reset in the search as clean as a flush did not hold, because plates of trimmed OTAs keep samples taken with trimmed codes.
      - Minor

@@ -5,13 +5,9 @@ namespace eval clkgen_nodes {
     variable models {sg13_lv_nmos sg13_lv_pmos cap_cmim cparasitic}
 }
 
-proc clkgen_nodes::read_text {path what} {
-    if {![file isfile $path]} { error "no $what $path" }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+# Whole files are read by the speed script's reader
+source [file join [file dirname [info script]] speed.tcl]
+interp alias {} clkgen_nodes::read_text {} speed::read_text
 
 # Nets of the top of an xschem netlist, by port or device line
 proc clkgen_nodes::netlist_nets {path} {

@@ -41,21 +41,20 @@ While rst_n is low the filter runs with every trim code at mid-scale. After rst_
 
 ## Results
 
-The figures below were printed by `signoff run signoff/spodix.toml` in the .ci/run of commit 8f38fce on a clean clone with an empty HOME (SIGNOFF OPEN, exit 0, 38.9 minutes on 8 cores). The OTA, tgate, tgate_small and bias cells are simulated from their extracted layouts, and the clock generator, the comparator and the kit inverters from their schematics, with the trim logic in d_cosim. signoff calls a row "on the schematic" when any cell of its bench is a schematic, so only the phase margin counts as extracted. The tone benches hold rst_n low, so the filter runs with every trim code at mid-scale; the trim bench runs the search and reads the offsets before and after it. 3 of the 30 trim runs stopped with 'timestep too small' (fast_hot samples 2 and 8, slow_cold sample 5), so the trim rows stand open in signoff/pending; the offsets below are those of the 27 runs that ended. The model does not exist yet.
+The figures below were printed by `signoff run signoff/spodix.toml` in the .ci/run of commit d455e50 on a clean clone with an empty HOME (SIGNOFF FAIL, 27.5 minutes on 8 cores, 11,078 s of user CPU time). The OTA, tgate, tgate_small and bias cells are simulated from their extracted layouts, and the clock generator, the comparator and the kit cells from their schematics, with the trim logic in d_cosim; signoff calls a row "on the schematic" when any cell of its bench is a schematic, so only the phase margin counts as extracted. The tone benches hold rst_n low, so the filter runs with every trim code at mid-scale; the trim bench runs the closed-loop search and reads the offsets before and after it. One of the 30 trim runs (typical, mismatch sample 6) stopped in ngspice with 'timestep too small', so offset_trimmed, trim_cycles and search_swing stand in signoff/pending; the trim figures below are those of the runs that ended. In that run the untrimmed window of fast_hot sample 10 was refused and took its trimmed figures with it; the trim bench now fits that window apart, and the same record gives a trimmed offset of -0.13 mV. The later commits change only that fit, the trim DAC bench's reltol and the pending list, so the other figures stand for them. The model does not exist yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | -3.5 to -2.5 dB | -3.10 dB | -3.07 dB | -3.29 dB | met |
-| Gain at 4 kHz | -33 dB or less | -37.06 dB | -37.11 dB | -37.05 dB | met |
-| Trimmed offset, 10 samples a corner | -3 to 3 mV | -1.48 to -0.19 mV | -1.03 to -0.12 mV (9 samples) | -2.00 to -0.90 mV (8 samples) | open: 3 runs stopped |
-| Untrimmed offset (stretch) | none | -2.31 to 3.53 mV | -2.06 to 3.37 mV (9 samples) | -2.39 to 3.66 mV (8 samples) | printed |
-| Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | open: 3 runs stopped |
-| Phase margin, each OTA and phase | 55 degrees or more | | | | 78.0 to 98.0 deg over the three corners, extracted |
-| Supply current | 70 uA or less | 32.7 uA | | | met |
-| Clock gap (own row) | 5 to 20 ns | | | | 7.77 to 16.78 ns over the three corners |
-| Clock advance (own row) | 1 ns or more | | | | 2.80 to 3.48 ns over the three corners |
+| Gain at 1 kHz | -3.5 to -2.5 dB | | | | -3.28 to -3.07 dB over the three corners, met (schematic) |
+| Gain at 4 kHz | -33 dB or less | | | | -37.02 dB or less over the three corners, met (schematic) |
+| Trimmed offset, 10 samples a corner | -3 to 3 mV | -1.59 to -1.05 mV (9 runs) | -1.51 to -0.77 mV | -1.32 to -0.14 mV (9 runs) | pending: 1 run stopped (schematic) |
+| Untrimmed offset (stretch) | none | -3.84 to 4.00 mV (9 runs) | -4.15 to 3.58 mV | -2.10 to 5.72 mV (9 runs) | printed (schematic) |
+| Trim time | 100 periods or less | 24.25 | 24.25 | 24.25 | pending: 1 run stopped (schematic) |
+| Search swing (own row) | 350 mV or less | 82.8 to 105.2 mV | 66.7 to 77.8 mV | 86.4 to 113.7 mV | pending: 1 run stopped (schematic) |
+| Phase margin, each OTA and phase | 55 degrees or more | | | | 80.0 to 98.9 deg over the three corners, met (extracted) |
+| Supply current | 70 uA or less | 32.7 uA | | | met (schematic) |
 
-The lowest phase margin is OTA1 in phase 2 at slow_cold, where the quarter-size reset switch of tgate_small adds its pole. The drawn OTA core's own configuration passed in the same run (`signoff run signoff/spodix_ota.toml`, SIGNOFF PASS); its row core_phase_margin gave 91.4 to 93.7 deg over the three corners on the extracted cells. The crossings of the supply, temperature and passive ranges are in the design notes (`make crossings`, commit d291137, with the earlier clock generator). Rows that are not met or not built yet are listed, with their reasons, in signoff/pending.
+The lowest phase margin is OTA1 in phase 2 at slow_cold, where the quarter-size reset switch of tgate_small adds its pole. The drawn OTA core's configuration (`signoff run signoff/spodix_ota.toml`) ends in SIGNOFF PASS in the helper run recorded in the design notes; its core_phase_margin is 92.7 to 95.1 deg over the three corners on the extracted cells. The crossings of the supply, temperature and passive ranges in the design notes predate the present clock generator and trim loop. Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which also lists the CPU time over budget.
 
 ## Set-up
 

@@ -494,7 +494,7 @@ A clock generator that cost nothing would therefore bring the ratio only to abou
 | the same and 20 fF on the three gating nodes they drive | runs to the end | 261 s |
 | 20 fF on advanced and delayed, xtrtol 3 (which alone stops at 648.32 us, a rising edge) | runs to the end | 358 s |
 
-Earlier single runs of the same deck gave xtrtol 5 to the end in 276 s, reltol 5e-4 at xtrtol 7 in 375 s and at xtrtol 3 in 434 s. The two 20 fF loads looked the cheapest, so the trim bench was run with them over its 10 samples at typical (`signoff sim signoff/spodix.toml trim --corner typical`, working tree with the loads): sample 1 stopped at 846.798 us, 14 ns after the falling edge of period 32, in the same place in the clock generator, and the 10 runs took 2,543 s of user time. A single run that passes a known stop therefore shows little, because any change reshuffles every run's steps. The loads were taken out again. The trim bench now sets xtrtol = 5 in its .control block (a later .option line does not override the configuration's), which runs the known stop through; its stop rate over many runs is not known, and the .ci/run of the commit that made the change is the first count.
+Earlier single runs of the same deck gave xtrtol 5 to the end in 276 s, reltol 5e-4 at xtrtol 7 in 375 s and at xtrtol 3 in 434 s. The two 20 fF loads looked the cheapest, so the trim bench was run with them over its 10 samples at typical (`signoff sim signoff/spodix.toml trim --corner typical`, working tree with the loads): sample 1 stopped at 846.798 us, 14 ns after the falling edge of period 32, in the same place in the clock generator, and the 10 runs took 2,543 s of user time. A single run that passes a known stop therefore shows little, because any change reshuffles every run's steps. The loads were taken out again. The trim bench then set xtrtol = 5 in its .control block (a later .option line does not override the configuration's), which ran the known stop through, but the .ci/run of that commit (e4bad3f, on a clean clone) stopped slow_cold sample 2 and typical sample 7 among the first 20 trim runs, and was ended there. The bench is back at the configuration's xtrtol = 7, where the .ci/run of commit d455e50 stopped 1 of 30 runs and that of commit d7a87b8 none of the 29 that started. These are three attempts (edge loads, a tighter truncation tolerance, and the earlier step limiter and caps described above) that each moved the stops without ending them, so offset_trimmed, trim_cycles and search_swing stand in signoff/pending with the stopped run, and every run that ends meets them. What is left to try is a circuit of the clock generator with no slow node feeding a restoring inverter, or a simulator whose compiled-model interface restarts a failed step from the last accepted solution.
 
 **Trim DAC bench at reltol 1e-5.** The trim DAC bench solved its twelve operating points at reltol 1e-6. At 1e-5 one run (slow_cold, mismatch sample 1, a copy of its deck) printed the same eleven readings to all six digits and took 4.7 s of user time instead of 6.5 s; ngspice's start takes 0.5 s of either. 1e-5 leaves some 6 uV of an operating point's spread, a hundredth of an LSB.
 
