@@ -132,12 +132,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - sel was not retimed and would move before the strobe from synthesised flops.
      - Minor
      - sel is gone. The multiplexer is driven by s_k, which leaves a latch transparent only in phase 2.
-     - clkgen, delay from the falling clk edge to s1 (control_delay_ns, {R23}).
+     - clkgen, delay from the falling clk edge to s1 (control_delay_ns, sel is gone with the multiplexer, and run and the ramps are retimed in the clock generator: 13.0 ns at typical, 18.1 to 18.3 ns at slow_cold and 10.2 ns at fast_hot in the .ci/run of commit 7d63663 on a clean clone).
    * - R24
      - s lagged sb by one inverter.
      - Minor
      - s and sb come from one node through a matched driver, as the phases.
-     - clkgen, skew of s1/s1b on both edges within the clock_skew row ({R24}).
+     - clkgen, skew of s1/s1b on both edges within the clock_skew row (the same run: s1 against s1b within 0.6 to 21.5 ps at typical, 19.3 to 27.1 ps at slow_cold and 3.6 to 8.5 ps at fast_hot, on the schematic).
    * - R25
      - The README's output window is narrower than the circuit, and out floats in phase 2.
      - Minor
@@ -177,7 +177,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A reset during the search raised run at once, while the OTA under trim sat at its rail, and skipped the flush period.
      - Minor
      - The clock generator holds every OTA in reset for one full period after run rises, whatever state run rises from, and the logic raises run one period before done. No OTA reaches a rail in the closed loop.
-     - reset, rst_n low in phase 1 of an OTA2 decision: {R32}. clkgen prints the flush as 1.5 periods from the rising clk edge after run rises to the first reset opening (clock_flush).
+     - reset, rst_n low in phase 1 of an OTA2 decision: the output's settled offset, fitted over periods 3 to 11 after the pulse, reads -0.63 mV (standard error 0.03 mV) against plus or minus 3 mV, and 1.09 mV one period after it, at typical in the .ci/run of commit 7d63663 on a clean clone. clkgen prints the flush as 1.5 periods from the rising clk edge after run rises to the first reset opening (clock_flush).
    * - R33
      - The second harmonic rises to -52 dBc at fast_hot.
      - Minor
