@@ -41,7 +41,7 @@ While rst_n is low the filter runs with every trim code at mid-scale. After rst_
 
 ## Results
 
-The figures below were printed by `signoff run signoff/spodix.toml` in the .ci/run of commit d455e50 on a clean clone with an empty HOME (SIGNOFF FAIL, 27.5 minutes on 8 cores, 11,078 s of user CPU time). The OTA, tgate, tgate_small and bias cells are simulated from their extracted layouts, and the clock generator, the comparator and the kit cells from their schematics, with the trim logic in d_cosim; signoff calls a row "on the schematic" when any cell of its bench is a schematic, so only the phase margin counts as extracted. The tone benches hold rst_n low, so the filter runs with every trim code at mid-scale; the trim bench runs the closed-loop search and reads the offsets before and after it. One of the 30 trim runs (typical, mismatch sample 6) stopped in ngspice with 'timestep too small', so offset_trimmed, trim_cycles and search_swing stand in signoff/pending; the trim figures below are those of the runs that ended. In that run the untrimmed window of fast_hot sample 10 was refused and took its trimmed figures with it; the trim bench now fits that window apart, and the same record gives a trimmed offset of -0.13 mV. The later commits change only that fit, the trim DAC bench's reltol and the pending list, so the other figures stand for them. The model does not exist yet.
+The figures below were printed by `signoff run signoff/spodix.toml` in the .ci/run of commit d455e50 on a clean clone with an empty HOME (SIGNOFF FAIL, 27.5 minutes on 8 cores, 11,078 s of user CPU time). The OTA, tgate, tgate_small and bias cells are simulated from their extracted layouts, and the clock generator, the comparator and the kit cells from their schematics, with the trim logic in d_cosim; signoff calls a row "on the schematic" when any cell of its bench is a schematic, so only the phase margin counts as extracted. The tone benches hold rst_n low, so the filter runs with every trim code at mid-scale; the trim bench runs the closed-loop search and reads the offsets before and after it. One of the 30 trim runs (typical, mismatch sample 6) stopped in ngspice with 'timestep too small', so offset_trimmed, trim_cycles and search_swing stand in signoff/pending; the trim figures below are those of the runs that ended. In that run the untrimmed window of fast_hot sample 10 was refused and took its trimmed figures with it; the trim bench now fits that window apart, and the same record gives a trimmed offset of -0.13 mV. The later commits change only that fit, the trim DAC bench's reltol and the pending list, so the other figures stand for them. The .ci/run of commit 7d63663 on a clean clone with an empty HOME ended with SIGNOFF OPEN for the filter and SIGNOFF PASS for the OTA core (exit 0, 32.2 minutes on 8 cores, 13,028 s of CPU time); its trim run at typical, sample 6, stopped at the same instant. The model does not exist yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

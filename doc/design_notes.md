@@ -503,3 +503,5 @@ Earlier single runs of the same deck gave xtrtol 5 to the end in 276 s, reltol 5
 **Shorter trimmed windows were not taken.** Refitted on the 29 records of that .ci/run, trimmed windows of 8 periods (from done + 1, + 2 or + 3) moved the trimmed offset by up to 0.23 mV against the 10-period window (typical sample 10: -1.291 mV from done + 1 against -1.061 mV) and their standard errors reached 0.10 mV, against 0.06 mV at most, for a saving of one or two of the 46 periods. Windows of 6 periods are refused by the fit, which needs 8 samples for three modes. The windows stay as they are.
 
 **Operating point of the loop bench.** The loop bench's twelve copies of the ladder reach their operating point at slow_cold only by ngspice's transient fallback, after gmin and source stepping fail; that run took 286 s of user time in a copy of its deck. A .nodeset of every copy's y1 to y3, vcm and in at vdd/2 made it slower (400 s) and was dropped. A run with `.option optran` to go to the transient fallback at once was stopped before it ended, so its saving is not known.
+
+**CI time of commit 7d63663.** .ci/run on a clean clone with an empty HOME passed (SIGNOFF OPEN for the filter, with typical sample 6 of the trim bench stopped as listed; SIGNOFF PASS for the OTA core; exit 0) in 32.2 minutes on the 8 cores and 13,028 s of CPU time (12,967 s user and 60 s system, from /usr/bin/time). This is the first run that reached the OTA core's configuration and the planted fault since the closed-loop search, so it counts every bench. It is over the 10,000 s budget and the 30-minute aim, and stands in signoff/pending. The table of each bench's CPU time was not redone for this run.
