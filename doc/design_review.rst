@@ -192,7 +192,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With p1 held off for the whole search, the two differentiating input plates floated for 22 periods and drifted by 122 mV at fast_hot.
      - Minor
      - p1 is held off and p2 held on only while a ramp is latched, as pa is, so the input switches run in the settling and flush periods.
-     - clkgen prints p1 and p2 held only through ramp1's decision. Trim at fast_hot over 10 samples: all 10 fast_hot runs of the .ci/run of commit d455e50 ran to their end and fitted their trimmed windows, -1.32 to -0.13 mV (sample 10 refitted as above).
+     - clkgen prints p1 and p2 held only through ramp1's decision. Trim at fast_hot over 10 samples: all 10 fast_hot runs of the .ci/run of commit d455e50 ran to their end; 9 fitted their trimmed windows, -1.32 to -0.14 mV, and sample 10, whose untrimmed window was refused there, gives -0.13 mV refitted with that window apart.
    * - R36
      - The claim that the frozen plates make a reset in the search as clean as a flush did not hold, because plates of trimmed OTAs keep samples taken with trimmed codes.
      - Minor
